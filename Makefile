@@ -1,0 +1,47 @@
+# CBSC lowpass filter on IHP SG13G2
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/cbsc_lpf.toml
+JOBS ?= $(shell nproc)
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlist venv test scripts signoff step lock clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+scripts: venv
+	$(PYTHON) -m pytest -q tests
+
+test: netlist scripts
+	signoff run $(CONFIG) -j $(JOBS)
+
+# step response at typical: gain and cutoff
+step: netlist venv
+	signoff sim $(CONFIG) step --corner typical --at vdd=1.2 -j 1 --out build/step
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build
