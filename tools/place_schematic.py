@@ -103,7 +103,7 @@ def attributes(instance, model, body, settings):
 
 
 def place(name, ports, directions, items):
-    lines = [HEADER.rstrip("\n")]
+    lines = [HEADER.rstrip("\n"), "T {Placed by tools/place_schematic.py} -200 -480 0 0 0.3 0.3 {}"]
     pin_symbol = {"in": "ipin.sym", "out": "opin.sym"}
     for index, port in enumerate(ports):
         symbol = pin_symbol.get(directions.get(port), "iopin.sym")
