@@ -1,0 +1,33 @@
+* Settled DC error of the CBSC lowpass filter, each level approached from both sides
+
+.include ../netlist/cbsc_lpf.spice
+.include fixture.spice
+
+.param level=0 start=0
+vinsource vin_source 0 {vcm+level}
+rin vin_source vin 1k
+
+* Each run starts 30 mV off the ideal output, well outside any offset and dead band.
+.ic v(vout)={vcm+level+start} v(xdut.vx)={vdd}
+
+.control
+shell rm -f dc_*.dat
+save vin_source vout phi2
+set wr_singlescale
+set wr_vecnames
+let levels = vector(5)*0.1 - 0.2
+let starts = vector(2)*0.06 - 0.03
+foreach run 0 1 2 3 4 5 6 7 8 9
+  let level_now = levels[floor($run/2)]
+  let start_now = starts[$run - 2*floor($run/2)]
+  alterparam level = $&level_now
+  alterparam start = $&start_now
+  reset
+  tran 1n 3200n
+  let vin = v(vin_source)
+  let vout = v(vout)
+  let phi2 = v(phi2)
+  wrdata dc_{$run}.dat vin vout phi2
+end
+.endc
+.end
