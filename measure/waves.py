@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -31,9 +32,14 @@ def read_table(path, names, start=None):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
+    if start is not None and not Path(start).is_file():
+        raise MeasureError(f"{start}: missing, so the age of {path.name} can't be checked")
     if start is not None and path.stat().st_mtime < Path(start).stat().st_mtime:
         raise MeasureError(f"{path}: older than {Path(start).name}, so not from this run")
-    lines = path.read_text(errors="replace").split("\n")
+    text = path.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        raise MeasureError(f"{path}: ends inside a line, so it was cut short")
+    lines = text.split("\n")
     header = lines[0].split()
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: the first line is not a header that starts with time")
@@ -117,3 +123,56 @@ def report(figures):
     """Print figures as 'name = value' for signoff."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def logic_threshold(table):
+    """Half of vdd: from $SIGNOFF_VDD when set, else from the highest phi2."""
+    setting = os.environ.get("SIGNOFF_VDD")
+    if setting is not None:
+        try:
+            vdd = float(setting)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD = {setting!r} is not a number") from None
+    else:
+        vdd = float(np.max(table["phi2"]))
+    if not vdd > 0:
+        raise MeasureError(f"no logic level: vdd is {vdd:g} V")
+    return vdd / 2
+
+
+def phi2_pulses(table, threshold, path="table"):
+    """(rise, fall) of every phi2 pulse that lies whole in the table."""
+    time, phi2 = table["time"], table["phi2"]
+    rises = crossings(time, phi2, threshold, +1)
+    falls = crossings(time, phi2, threshold, -1)
+    if not len(rises) or not len(falls):
+        raise MeasureError(f"{path}: phi2 never crosses {threshold:.3g} V both ways")
+    falls = falls[falls > rises[0]]
+    rises = rises[rises < falls[-1]] if len(falls) else rises[:0]
+    if len(rises) != len(falls) or np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
+        raise MeasureError(f"{path}: phi2 rises {len(rises)} and falls {len(falls)} times out of turn")
+    return np.column_stack([rises, falls])
+
+
+def phi2_periods(table, threshold, path="table"):
+    """(rise, fall, end) of every whole phi2 period: from a rise, through its fall, to the next rise.
+
+    The last rise counts when the table runs on for a median period after it.
+    """
+    pulses = phi2_pulses(table, threshold, path)
+    if len(pulses) < 2:
+        raise MeasureError(f"{path}: {len(pulses)} whole phi2 pulses, so no clock period")
+    rises = pulses[:, 0]
+    period = float(np.median(np.diff(rises)))
+    ends = np.append(rises[1:], rises[-1] + period)
+    whole = ends <= table["time"][-1] * (1 + 1e-6)
+    return np.column_stack([pulses, ends])[whole]
+
+
+def run(name, measure, argv=None):
+    """Print the figures of measure(run folder); a MeasureError ends the process with its message."""
+    try:
+        figures = measure(run_folder(sys.argv[1:] if argv is None else argv))
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
+    report(figures)

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+import math
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+PERIOD = 100e-9
+EDGE = 0.2e-9
+PHI2_RISE = 50e-9  # within each period, after phi1
+PHI2_FALL = 97e-9
+VDD = 1.2
+VCM = 0.6
+POLE = 5 / 6  # Cf / (Cf + Cs2)
+STEP_CYCLE = 2
+HOLD_CYCLES = 25
+TAIL = 10 * PERIOD
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as table:
+        table.write("".join(f" {name:<15}" for name in names) + "\n")
+        for row in rows:
+            table.write("".join(f"{value: .8e} " for value in row) + "\n")
+
+
+def pwl(points, times):
+    corners = np.array(points)
+    return np.interp(times, corners[:, 0], corners[:, 1])
+
+
+def clock(cycles):
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        start = cycle * PERIOD
+        points += [(start + PHI2_RISE, 0.0), (start + PHI2_RISE + EDGE, VDD),
+                   (start + PHI2_FALL, VDD), (start + PHI2_FALL + EDGE, 0.0)]
+    return points
+
+
+def step_case(name, low, high, gain=1.0, offset=0.0, pole=POLE, step_at=70e-9, reverse_after=HOLD_CYCLES,
+              late_cycles=(), dither=0.0, frozen=False):
+    """An ideal sampled filter driven by a step from low to high and back.
+
+    vout ramps to its new sample in phi2 and, once S8 opens, is held with a
+    level-dependent kick, so a reading taken outside the end of phi2 gives
+    a gain 5% off.
+    """
+    step_time = STEP_CYCLE * PERIOD + step_at
+    reverse_time = step_time + reverse_after * PERIOD
+    end = reverse_time + TAIL
+    cycles = int(math.ceil(end / PERIOD)) + 1
+
+    vin_points = [(0.0, low), (step_time, low), (step_time + EDGE, high),
+                  (reverse_time, high), (reverse_time + EDGE, low), (end, low)]
+
+    # SAMPLED FILTER
+    settled = VCM + gain * (low - VCM) + offset
+    output = settled
+    vout_points = []
+    held = settled + 0.05 * (settled - VCM) + 2e-3
+    for cycle in range(cycles):
+        start = cycle * PERIOD
+        sampled = pwl(vin_points, start + 25e-9)
+        if not frozen:
+            output = VCM + pole * (output - VCM) + (1 - pole) * (gain * (sampled - VCM) + offset)
+        shown = output
+        if STEP_CYCLE < cycle <= STEP_CYCLE + HOLD_CYCLES:
+            shown += dither * (-1) ** cycle
+        vout_points += [(start + PHI2_RISE + 3e-9, held), (start + PHI2_RISE + 25e-9, shown),
+                        (start + PHI2_FALL + 0.5e-9, shown)]
+        held = shown + 0.05 * (shown - VCM) + 2e-3
+        vout_points.append((start + PHI2_FALL + 1e-9, held))
+
+    late_points = [(0.0, 0.0)]
+    for cycle in sorted(late_cycles):
+        start = cycle * PERIOD
+        late_points += [(start + PHI2_FALL + 0.5e-9, 0.0), (start + PHI2_FALL + 0.5e-9 + EDGE, VDD),
+                        (start + PERIOD + PHI2_RISE, VDD), (start + PERIOD + PHI2_RISE + EDGE, 0.0)]
+
+    # TABLE ON EVERY CORNER
+    phi2_points = clock(cycles)
+    times = sorted({round(point[0], 13) for points in (vin_points, vout_points, late_points, phi2_points) for point in points})
+    times = np.array([time for time in times if time <= end])
+    write_table(HERE / f"step_{name}.dat", {
+        "time": times,
+        "vin": pwl(vin_points, times),
+        "vout": pwl(vout_points, times),
+        "phi2": pwl(phi2_points, times),
+        "late": pwl(late_points, times),
+    })
+
+
+def main():
+    reversal_cycle = STEP_CYCLE + HOLD_CYCLES
+    step_case("up", VCM - 0.1, VCM + 0.1, gain=0.97, offset=4e-3,
+              late_cycles=(STEP_CYCLE + 1, reversal_cycle - 1, reversal_cycle + 1, reversal_cycle + 2))
+    step_case("down", VCM + 0.1, VCM - 0.1, gain=0.97, offset=4e-3, dither=0.5e-3)
+    step_case("slow", VCM - 0.1, VCM + 0.1, pole=math.sqrt(POLE))
+    step_case("inverted", VCM - 0.1, VCM + 0.1, gain=-1.0)
+    step_case("in_phi1", VCM - 0.1, VCM + 0.1, step_at=20e-9)
+    step_case("early_reversal", VCM - 0.1, VCM + 0.1, reverse_after=20)
+    step_case("frozen", VCM - 0.1, VCM + 0.1, frozen=True)
+
+
+if __name__ == "__main__":
+    main()
