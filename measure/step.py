@@ -81,9 +81,9 @@ def measure(folder):
         raise MeasureError(f"{path.name}: {len(periods) - index - 1} end-of-phi2 samples follow the step, {FIT_SAMPLES} are needed")
 
     # The input is sampled in the phi1 after the step's own phi2, so the first
-    # sample to move is at the end of the next phi2. A reversal in or before
-    # the 25th phi2 after the step would reach the fitted samples.
-    if reversal < falls[index + FIT_SAMPLES - 1]:
+    # sample to move is at the end of the next phi2. A reversal before the
+    # 25th phi2 after the step rises would reach the fitted samples.
+    if reversal < rises[index + FIT_SAMPLES]:
         periods_apart = (reversal - step) / (rises[index + 1] - rises[index])
         raise MeasureError(f"{path.name}: the reversal comes {periods_apart:.3g} periods after the step, "
                            f"before the {FIT_SAMPLES}th sample is taken")

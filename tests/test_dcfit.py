@@ -45,7 +45,7 @@ def failure(folder):
 
 @pytest.mark.parametrize("case", ["fit", "reversed"])
 def test_fit(folder, capsys, case):
-    """The worst residual is 1.5 mV, in the first two files of dc_fit and, negative, in the last two of dc_reversed.
+    """The worst residual is 1.5 mV, in the first two files of dc_fit and, negative, in the second last of dc_reversed.
 
     vout is kicked by 5% of its level once phi2 ends, so a reading taken
     anywhere but the end of phi2 shows in gain_fit.

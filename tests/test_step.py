@@ -92,6 +92,7 @@ def test_threshold_from_environment(folder, capsys, monkeypatch):
 @pytest.mark.parametrize("case, message", [
     ("in_phi1", "not inside a phi2 pulse"),
     ("early_reversal", "reversal comes 20 periods after the step"),
+    ("reversal_in_phi1", "reversal comes 24.5 periods after the step"),
     ("frozen", "too little to fit"),
 ])
 def test_unusable_waveform(folder, case, message):

@@ -80,7 +80,7 @@ def dc_case(name, runs, numbers=range(10)):
 
 def main():
     # Shifts of +-1.5 mV at -200 mV and +-0.9 mV at +200 mV cancel in the fit,
-    # so the worst residual is 1.5 mV. The reversed set puts it in the last file.
+    # so the worst residual is 1.5 mV, in the first two files.
     shifts = {-0.2: 1.5e-3, 0.2: 0.9e-3}
     runs = []
     for level in LEVELS:
@@ -91,8 +91,11 @@ def main():
             runs.append(run)
     dc_case("fit", runs)
 
-    reversed_shifts = {-0.2: 0.9e-3, 0.2: -1.5e-3}
-    dc_case("reversed", [dict(run, shift=run["side"] * reversed_shifts.get(run["level"], 0.0)) for run in runs[::-1]])
+    # These shifts cancel in the fit as well. The worst residual is -1.5 mV,
+    # in the second last file, and the largest positive one is 1.3 mV.
+    reversed_shifts = {(-0.2, -1): 0.5e-3, (-0.2, 1): -1.5e-3, (0.0, -1): 1e-3, (0.0, 1): 1e-3,
+                       (0.2, -1): -0.5e-3, (0.2, 1): -0.5e-3}
+    dc_case("reversed", [dict(run, shift=reversed_shifts.get((run["level"], run["side"]), 0.0)) for run in runs[::-1]])
 
     # These sets hold only the runs that differ from dc_fit
     one_side = [dict(run) for run in runs]

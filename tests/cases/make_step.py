@@ -40,7 +40,7 @@ def clock(cycles):
     return points
 
 
-def step_case(name, low, high, gain=1.0, offset=0.0, pole=POLE, step_at=70e-9, reverse_after=HOLD_CYCLES,
+def step_case(name, low, high, gain=1.0, offset=0.0, pole=POLE, step_at=70e-9, reverse_after=HOLD_CYCLES * PERIOD,
               late_cycles=(), dither=0.0, frozen=False):
     """An ideal sampled filter driven by a step from low to high and back.
 
@@ -49,7 +49,7 @@ def step_case(name, low, high, gain=1.0, offset=0.0, pole=POLE, step_at=70e-9, r
     a gain 5% off.
     """
     step_time = STEP_CYCLE * PERIOD + step_at
-    reverse_time = step_time + reverse_after * PERIOD
+    reverse_time = step_time + reverse_after
     end = reverse_time + TAIL
     cycles = int(math.ceil(end / PERIOD)) + 1
 
@@ -101,7 +101,10 @@ def main():
     step_case("slow", VCM - 0.1, VCM + 0.1, pole=math.sqrt(POLE))
     step_case("inverted", VCM - 0.1, VCM + 0.1, gain=-1.0)
     step_case("in_phi1", VCM - 0.1, VCM + 0.1, step_at=20e-9)
-    step_case("early_reversal", VCM - 0.1, VCM + 0.1, reverse_after=20)
+    step_case("early_reversal", VCM - 0.1, VCM + 0.1, reverse_after=20 * PERIOD)
+
+    # The reversal falls in the phi1 that samples the input for the 25th sample
+    step_case("reversal_in_phi1", VCM - 0.1, VCM + 0.1, reverse_after=HOLD_CYCLES * PERIOD - 50e-9)
     step_case("frozen", VCM - 0.1, VCM + 0.1, frozen=True)
 
 

@@ -73,11 +73,11 @@ def transfer(signals, cycle, step, drift=DRIFT, fault=None):
         pulse(signals["late"], rise + 1e-9, rise + 30e-9)
 
     # VIRTUAL GROUND
-    reference = VDD - sign * abs(step)
+    stepped = VDD - sign * abs(step)
     coarse_stop = min(coarse_end, stop)
-    at_coarse_end = reference + sign * COARSE_SLOPE * (coarse_stop - start)
+    at_coarse_end = stepped + sign * COARSE_SLOPE * (coarse_stop - start)
     at_stop = at_coarse_end - sign * fine_slope * max(stop - coarse_end, 0.0)
-    signals["vx"] += [(rise, signals["vx"][-1][1]), (rise + 1e-9, reference), (start, reference),
+    signals["vx"] += [(rise, signals["vx"][-1][1]), (rise + 1e-9, stepped), (start, stepped),
                       (coarse_stop, at_coarse_end), (stop, at_stop)]
     if stop < fall:
         signals["vx"].append((fall, at_stop + drift))
