@@ -1,0 +1,2 @@
+* written by tests/cases/make_comparator.py
+.end
