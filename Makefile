@@ -26,7 +26,7 @@ build/cells/%.spice: cells/%.sch
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
-	python3 -m venv $(VENV)
+	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 

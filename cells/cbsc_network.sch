@@ -296,52 +296,57 @@ C {sg13g2_pr/cap_cmim.sym} 3360 -120 0 0 {name=C7 model=cap_cmim spiceprefix=X w
 C {lab_pin.sym} 3360 -150 0 0 {name=l173 lab=vx}
 C {lab_pin.sym} 3360 -90 0 0 {name=l174 lab=vout}
 T {Cf, unit 5 of 5} 3450 -130 0 0 0.25 0.25 {}
-T {WIRE AND BOTTOM-PLATE ESTIMATES} 3300 140 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 300 0 0 {name=C8 model=cparasitic spiceprefix=X C=3f}
-C {lab_pin.sym} 3360 270 0 0 {name=l175 lab=bp1}
+T {VCM DECOUPLING} 3300 140 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 300 0 0 {name=C20 model=cap_cmim spiceprefix=X w=18.2u l=18.2u m=1}
+C {lab_pin.sym} 3360 270 0 0 {name=l175 lab=vcm}
 C {lab_pin.sym} 3360 330 0 0 {name=l176 lab=vss}
-T {Cs1 bottom plate and wire} 3450 290 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 440 0 0 {name=C9 model=cparasitic spiceprefix=X C=3f}
-C {lab_pin.sym} 3360 410 0 0 {name=l177 lab=bp2}
-C {lab_pin.sym} 3360 470 0 0 {name=l178 lab=vss}
-T {Cs2 bottom plate and wire} 3450 430 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 580 0 0 {name=C10 model=cparasitic spiceprefix=X C=1f}
-C {lab_pin.sym} 3360 550 0 0 {name=l179 lab=tp1}
-C {lab_pin.sym} 3360 610 0 0 {name=l180 lab=vss}
-T {Cs1 top plate wire} 3450 570 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 720 0 0 {name=C11 model=cparasitic spiceprefix=X C=1f}
-C {lab_pin.sym} 3360 690 0 0 {name=l181 lab=tp2}
-C {lab_pin.sym} 3360 750 0 0 {name=l182 lab=vss}
-T {Cs2 top plate wire} 3450 710 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 860 0 0 {name=C12 model=cparasitic spiceprefix=X C=8f}
-C {lab_pin.sym} 3360 830 0 0 {name=l183 lab=vx}
-C {lab_pin.sym} 3360 890 0 0 {name=l184 lab=vss}
-T {vx wire to the comparator} 3450 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 1000 0 0 {name=C13 model=cparasitic spiceprefix=X C=12f}
-C {lab_pin.sym} 3360 970 0 0 {name=l185 lab=vout}
-C {lab_pin.sym} 3360 1030 0 0 {name=l186 lab=vss}
-T {Cf bottom plates and output wire} 3450 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 1140 0 0 {name=C14 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 3360 1110 0 0 {name=l187 lab=p1d}
-C {lab_pin.sym} 3360 1170 0 0 {name=l188 lab=vss}
-T {phase wire} 3450 1130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3920 -400 0 0 {name=C15 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 3920 -430 0 0 {name=l189 lab=p1db}
-C {lab_pin.sym} 3920 -370 0 0 {name=l190 lab=vss}
-T {phase wire} 4010 -410 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3920 -260 0 0 {name=C16 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 3920 -290 0 0 {name=l191 lab=p2d}
-C {lab_pin.sym} 3920 -230 0 0 {name=l192 lab=vss}
-T {phase wire} 4010 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3920 -120 0 0 {name=C17 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 3920 -150 0 0 {name=l193 lab=p2db}
-C {lab_pin.sym} 3920 -90 0 0 {name=l194 lab=vss}
+T {0.5 pF holds vcm against the S2 charge step, which the 1 kOhm pin impedance would pass} 3450 290 0 0 0.25 0.25 {}
+T {WIRE AND BOTTOM-PLATE ESTIMATES} 3300 560 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 3360 720 0 0 {name=C8 model=cparasitic spiceprefix=X C=3f}
+C {lab_pin.sym} 3360 690 0 0 {name=l177 lab=bp1}
+C {lab_pin.sym} 3360 750 0 0 {name=l178 lab=vss}
+T {Cs1 bottom plate and wire} 3450 710 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3360 860 0 0 {name=C9 model=cparasitic spiceprefix=X C=3f}
+C {lab_pin.sym} 3360 830 0 0 {name=l179 lab=bp2}
+C {lab_pin.sym} 3360 890 0 0 {name=l180 lab=vss}
+T {Cs2 bottom plate and wire} 3450 850 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3360 1000 0 0 {name=C10 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 3360 970 0 0 {name=l181 lab=tp1}
+C {lab_pin.sym} 3360 1030 0 0 {name=l182 lab=vss}
+T {Cs1 top plate wire} 3450 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3360 1140 0 0 {name=C11 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 3360 1110 0 0 {name=l183 lab=tp2}
+C {lab_pin.sym} 3360 1170 0 0 {name=l184 lab=vss}
+T {Cs2 top plate wire} 3450 1130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 -400 0 0 {name=C12 model=cparasitic spiceprefix=X C=8f}
+C {lab_pin.sym} 3920 -430 0 0 {name=l185 lab=vx}
+C {lab_pin.sym} 3920 -370 0 0 {name=l186 lab=vss}
+T {vx wire to the comparator} 4010 -410 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 -260 0 0 {name=C13 model=cparasitic spiceprefix=X C=12f}
+C {lab_pin.sym} 3920 -290 0 0 {name=l187 lab=vout}
+C {lab_pin.sym} 3920 -230 0 0 {name=l188 lab=vss}
+T {Cf bottom plates and output wire} 4010 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 -120 0 0 {name=C14 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 3920 -150 0 0 {name=l189 lab=p1d}
+C {lab_pin.sym} 3920 -90 0 0 {name=l190 lab=vss}
 T {phase wire} 4010 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3920 20 0 0 {name=C18 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 3920 -10 0 0 {name=l195 lab=p1b}
-C {lab_pin.sym} 3920 50 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3920 20 0 0 {name=C15 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 3920 -10 0 0 {name=l191 lab=p1db}
+C {lab_pin.sym} 3920 50 0 0 {name=l192 lab=vss}
 T {phase wire} 4010 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3920 160 0 0 {name=C19 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 3920 130 0 0 {name=l197 lab=p2b}
-C {lab_pin.sym} 3920 190 0 0 {name=l198 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3920 160 0 0 {name=C16 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 3920 130 0 0 {name=l193 lab=p2d}
+C {lab_pin.sym} 3920 190 0 0 {name=l194 lab=vss}
 T {phase wire} 4010 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 300 0 0 {name=C17 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 3920 270 0 0 {name=l195 lab=p2db}
+C {lab_pin.sym} 3920 330 0 0 {name=l196 lab=vss}
+T {phase wire} 4010 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 440 0 0 {name=C18 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 3920 410 0 0 {name=l197 lab=p1b}
+C {lab_pin.sym} 3920 470 0 0 {name=l198 lab=vss}
+T {phase wire} 4010 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 580 0 0 {name=C19 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 3920 550 0 0 {name=l199 lab=p2b}
+C {lab_pin.sym} 3920 610 0 0 {name=l200 lab=vss}
+T {phase wire} 4010 570 0 0 0.25 0.25 {}
