@@ -9,6 +9,8 @@ rin vin_source vin 1k
 
 * Each run starts 30 mV off the ideal output, well outside any offset and dead band.
 .ic v(vout)={vcm+level+start} v(xdut.vx)={vdd}
+* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point.
+.nodeset v(xdut.xcore.xcontrol.ff)=0 v(xdut.xcore.xcontrol.ffb)={vdd}
 
 .control
 shell rm -f dc_*.dat
@@ -23,7 +25,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9
   alterparam level = $&level_now
   alterparam start = $&start_now
   reset
-  tran 1n 3200n
+  tran 0.2n 3200n
   let vin = v(vin_source)
   let vout = v(vout)
   let phi2 = v(phi2)

@@ -5,7 +5,8 @@ vcmsource vcm_source 0 {vcm}
 rcm vcm_source vcm 1k
 
 * CLOCKS, 10 MHZ, 3 NS GAPS
-vphi1 phi1_source 0 pulse(0 {vdd} 0 0.2n 0.2n 46.8n 100n)
+* phi1 starts high, so the control latches are cleared in the operating point.
+vphi1 phi1_source 0 pulse({vdd} 0 47n 0.2n 0.2n 52.8n 100n)
 rphi1 phi1_source phi1 500
 vphi2 phi2_source 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
 rphi2 phi2_source phi2 500

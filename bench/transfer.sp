@@ -9,11 +9,13 @@ rin vin_source vin 1k
 
 * Preset to the ideal filter's steady state: y = 0.9456 x lagging by 17.3 degrees.
 .ic v(vout)={vcm-0.131202} v(xdut.vx)={vdd}
+* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point.
+.nodeset v(xdut.xcore.xcontrol.ff)=0 v(xdut.xcore.xcontrol.ffb)={vdd}
 
 .control
 shell rm -f transfer.dat
 save phi2 vdd late xdut.vx xdut.xcore.s xdut.xcore.e1u xdut.xcore.e1d xdut.xcore.e2u xdut.xcore.e2d
-tran 1n 3100n
+tran 0.2n 3200n
 set wr_singlescale
 set wr_vecnames
 let phi2 = v(phi2)

@@ -1,0 +1,135 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+Figures are from the schematic unless an entry says otherwise.
+
+Network and control
+-------------------
+
+Operating point at slow
+   The control's delay test stopped at slow (ss, 1.08 V, -40 C) with "timestep too small" in the
+   initial operating point. vx has no DC path in phi1, and the latches gave gmin stepping nothing to
+   hold on to. Every filter bench now starts with ``.ic`` on vx and vout, which is also how the
+   benches preset the filter's state.
+
+Phase delays too long
+   Four 0.5 um inverters made phi2d fall 1.5 ns after phi2 at slow and 85 C, half of the 3 ns gap.
+   Two stages give 0.44 to 1.0 ns over the corners, inside the gap with room for the buffers.
+
+Replica delay
+   The first RC (rppd 31 kOhm, 0.2 pF) stored the direction 6.4 ns after phi2 at slow, which costs
+   transfer time. With 24 kOhm the direction is stored 5.2 ns after phi2 at slow, 3.8 ns at typical
+   and 2.8 ns at fast.
+
+Late flag latch
+   A separate D latch for ``late`` cost 18 transistors. The fine latch is now cleared at the start of
+   phi2, while no direction is stored, instead of in phi1. It then holds its state through phi1, so
+   ``late`` is its complement and is valid from phi2's fall to the next phi2 rise.
+
+Enable glitch at phi2 rise
+   With the fine latch cleared at phi2 rise, en23 could drop for about a gate delay if the armed
+   latch was reset by phi2 at the same moment. The armed latch is now reset by the direction window
+   (rdy), a few nanoseconds later.
+
+Timestep failures at vcm
+   Whole-filter runs stopped with "timestep too small, trouble with node vcm" (once phi1) at
+   different times for different step limits and tolerances, with behavioural stand-ins as well as
+   with transistors, and even with vcm driven through 1 Ohm, so vcm only shows the failure. Every
+   failure came right after the step had grown to 0.5 to 1 ns. Tolerances (abstol, vntol, reltol),
+   gmin, rshunt, maxord, itl4, KLU and newtrunc each moved the failure or hid it at one corner only.
+   A step limit of 0.2 ns ran the step bench through at every corner and the transfer bench at slow
+   with mismatch, at about the same CPU time, because Newton needs fewer iterations. Every filter
+   bench now runs ``tran 0.2n``. A 0.5 pF cap_cmim decoupling vcm inside the network is kept, since it
+   holds vcm against the S2 charge step that the pin's 1 kOhm would pass.
+
+Operating point with phi1 low
+   With both clocks low at t = 0, the latches have no defined state and the operating point failed at
+   slow. The fixture starts phi1 high, which clears the latches, and a nodeset gives the fine latch
+   (the one latch that phi1 does not clear) its state.
+
+Control latency
+   In the filter at slow, the control took 1.05 ns from the comparator's outp to E2d and 1.17 ns from
+   outn to S falling, against the 0.2 to 0.3 ns the budget allowed, so the overshoot to retrace grew
+   by about 2 mV. The fine end is now one complex gate (cc and outn with up, or outp with dn) that
+   pulls S down directly, with the fine latch set behind it, and E2u and E2d come from a NAND of
+   the coarse latch. The control now takes 0.8 ns and 0.5 ns.
+
+Late flag at the forced stop
+   A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
+   for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
+
+Transfer time
+   The transfer-time row is not met. The records so far, from the transfer bench at slow with two
+   mismatch samples at -40 and 85 C:
+
+   1. First cut (control 1.05 and 1.17 ns, replica 5.2 ns): 6 to 8 of 30 transfers unfinished at
+      phi2's fall, figure 100 ns.
+   2. Faster control (0.8 and 0.5 ns) and replica 4.1 ns: 46.1 to 46.6 ns, with one transfer at 85 C
+      ending after phi2's fall.
+
+   The phases at slow are about 6 ns to store the direction, 13 to 18 ns of coarse ramp, 3 ns of
+   coarse decision and 22 ns of fine retrace at 0.23 mV/ns. The retrace scales with the coarse
+   decision delay times I1/I2, so a faster comparator, or a larger fine current with the dead band
+   it brings into the DC error, is the next step.
+
+Comparator
+----------
+
+Leakage with the converter off
+   Pulling the level converter's output low while its input gates sat at vdd opened a path through
+   its mirror, and the off comparator drew 93 uA. A PMOS switch now cuts the mirror supply when off,
+   with a pull-down on the output.
+
+Slow stages
+   Input pairs of 8 um loaded the previous stage with their Miller capacitance, and each stage
+   reached only about 100 MHz. The pairs are now narrow (2 uA/um), with cross-coupled MOS capacitors
+   cancelling most of the Miller capacitance.
+
+Level converter against the inverter threshold
+   A plain inverter after the five-transistor level converter switched far from the converter's
+   balance level (0.43 V at slow, 0.87 V at fast). That cost about 1 ns at slow and left the output
+   stuck at fast. A ratioed PMOS copy of the converter's mirror diode, with a vbn sink, now makes a
+   threshold that tracks the balance level.
+
+First stage in triode at fast
+   With its gates at vdd the input pair had 0.27 V of gate drive at fast and 85 C, less than a
+   0.37 V load drop. The load drop is now 0.18 V with 3.5 um input devices at 4 uA/um.
+
+Mirror length in the converter
+   The converter's mirror at l = 0.2 um gave 3.03 ns at slow and 85 C. At 0.13 um it gives 2.78 ns.
+
+False crossing at enable
+   The first stage's turn-on charge pulls inp down about 3 mV through the bench's 1 kOhm, which the
+   measurement took for the crossing. The comparator script looks for the crossing from 3 ns after
+   enable only, and requires it 5 to 8 ns after enable.
+
+Internal delay targets missed
+   The filter's budget asks for about 1.0 ns on the coarse ramp and 1.6 ns on the fine ramp. Three
+   resistively loaded stages reach 1.7 to 2.1 ns and 2.1 to 2.8 ns at slow. A stage's gain is capped
+   near 5 by the output resistance of the short input devices, the Miller capacitance sets the stage
+   bandwidth near 300 MHz, and the converter needs about 1.2 ns on a fine ramp. Doubling the current
+   of the later stages bought only 0.3 ns. The 3 ns limit is met, and the longer retrace is carried
+   by the transfer-time margin.
+
+Sources
+-------
+
+Self-cascode mirror
+   A self-cascode (gates tied) left the lower device at 12 to 25 mV, because the short top device has
+   the higher threshold here. The ratio drifted 9 to 20% across vout. The cascodes now have their own
+   bias.
+
+Bias loop with a zero-current state
+   Biasing vcasn from a PMOS copy that a cascoded NMOS leg fed could rest at zero current. The vcasp
+   diode is now fed by an uncascoded leg.
+
+Charge injection of the steering switches
+   The first cut put 0.31 to 0.36 fC into vout at fine turn-off and up to 1.5 fC at the handover.
+   Dummy switches on vout and break-before-make drive bring these to 0.02 to 0.03 fC and 0.38 to
+   0.51 fC. A fine NMOS cascode of 0.25 um broke the headroom (0.66 V), and a longer NMOS dump switch
+   made the charge worse, so both were reverted.
+
+Ratio drift at fast and 85 C
+   At ff, 1.32 V and 85 C the reference cascodes run in triode and the ratios come out 7 to 9% high.
+   This is inside the 10% window but with little margin, and is not fixed yet.

@@ -1,0 +1,97 @@
+# CBSC lowpass filter on IHP SG13G2
+
+This is a first-order sampled-data lowpass filter for the receive-power monitor channel, built as
+a comparator-based switched-capacitor (CBSC) integrator on IHP SG13G2 at transistor level. It is
+clocked at 10 MHz, has a 290 kHz cutoff and unity DC gain (Cs1 = Cs2 = 0.1 pF, Cf = 0.5 pF), runs
+from 1.08 to 1.32 V over -40 to 85 C, and takes +/-200 mV about a 0.6 V common-mode reference.
+
+A threshold-detection comparator stands where an opamp would be. In phi2 it watches the virtual
+ground vx while current sources ramp the output, coarse first and then fine in the opposite
+direction, until vx is back at its reference. The bidirectional transfer follows "Comparison of
+OpAmp Based and Comparator Based Switched Capacitor Filter" (Sahoo and Amrutur, section 2.2). The
+virtual ground sits at vdd, so every switch on vx is a PMOS rail switch, as the opamp input sits at
+a rail in "A 1-V 1.8-MHz CMOS Switched-Opamp SC Filter with Rail-to-Rail Output Swing" (Baschirotto
+and Castello, section II).
+
+```
+            +------------------- cbsc_network ------------------+
+   vin  --->| S1..S8, Cs1, Cs2, Cf, phase buffers (phi1d, phi2d)|---> vout ---> 0.5 pF
+   vcm  --->|                                                   |      ^
+ phi1,2 --->|                       vx                          |      |
+            +------------------------+--------------------------+      |
+                                     |                                 |
+            +------------------------|------- cbsc_core ---------------|--+
+            |  +------------+  outp  +-----------+  E1u E2u  +---------+-+ |
+            |  | comparator |------->|  control  |---------->|  sources  | |
+            |  |  inn = vdd |  outn  |  (async)  |  E1d E2d S| steer to  | |
+            |  +-----^------+<-------+-----------+---------->| vout/dump | |
+            |        | vbn en1 en23       | late             +-----^-----+ |
+            +--------+--------------------|--------------------+---+-------+
+                                          v late
+```
+
+## Results
+
+All figures are from the schematic (the leaves' xschem netlists with estimated wire loads), made
+by `signoff sim signoff/cbsc_lpf.toml BENCH` on this version of the circuit. The core is not drawn
+yet, so no figure comes from an extracted layout. `make test` reruns every row.
+
+| Row | Limit | Figure | Corners | Bench |
+|---|---|---|---|---|
+| gain_typical | 0.97 to 1.03 | 0.976 | typical | step |
+| gain | 0.97 to 1.03 | 0.976 to 0.980 | typical, slow, fast | step |
+| cutoff | 261 to 319 kHz | 287.9 to 290.3 kHz | typical, slow, fast | step |
+| dc_error | 2 mV or less | DC_FIGURE | typical | dc |
+| transfer_time | 40 ns or less | 46.0 to 100 ns, not met | slow, -40 and 85 C, two mismatch samples | transfer |
+| noise | 700 uV rms or less | 465 uV rms (estimate from .noise) | typical, 85 C | noise |
+| supply_current | 100 uA or less | 71.4 uA | typical | supply |
+| comparator_delay | 3 ns or less | 2.49 ns | slow | comparator |
+| source_headroom | 0.8 V or more | 0.942 to 0.945 V | 1.08 V, -40 C, each process | sources |
+| thd, model_agreement | model | not built | | |
+| testmode rows, logic and flow rows | | not built | | |
+| gain_1v0, cutoff_1v0 (stretch) | as above | 0.975, 289.8 kHz | typical at 1.0 V | step |
+
+Rows not met and parts not built stand in signoff/pending with their reasons.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V core supply |
+| vin | input | signal, 0.6 V +/- 200 mV |
+| vcm | input | 0.6 V common-mode reference, also the sources' dump node |
+| iref | input | 2 uA bias current, sunk by the IP |
+| phi1, phi2 | input | 10 MHz non-overlapping clocks, 47 ns wide with 3 ns gaps |
+| vout | output | held output, valid from phi2's fall to the next phi2 rise (sample it at the end of phi2) |
+| late | output | high when the last transfer had not finished at phi2's fall, valid while phi2 is low |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaves: cbsc_network, cbsc_comparator, cbsc_control, cbsc_sources |
+| netlist/ | hand SPICE levels: cbsc_core.spice (comparator, control, sources) and cbsc_lpf.spice (the IP) |
+| bench/ | ngspice decks, one for each row of the specification that is built |
+| measure/ | Python measurements run after the decks, with their tests in tests/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
+| tools/ | the schematic placement tool that first wrote the leaves from their SPICE cut |
+
+## Running it
+
+The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), GNU
+make, Python 3 with venv, and the sign-off tool `signoff`. Python packages (numpy, pytest) are
+installed into build/venv from PyPI by the make targets that need them.
+
+Step response at the typical corner, which prints the gain and the cutoff:
+
+    make step
+
+All tests: the measurement scripts' tests, then the whole sign-off run:
+
+    make test
+
+`make test` ends with the sign-off verdict. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which
+CI prints. The continuous-integration script .ci/run installs the system packages and calls
+`make test`.
