@@ -13,15 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    deck = tmp_path / "run.sp"
-    deck.write_text("dc testbench\n")
-    past = time.time() - 3600
-    os.utime(deck, (past, past))
-    return tmp_path
-
 
 def load(folder, case):
     """dc_fit, then the runs of case that differ from it."""

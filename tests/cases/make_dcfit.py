@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tables import write_table
+
 HERE = Path(__file__).resolve().parent
 PERIOD = 100e-9
 EDGE = 0.2e-9
@@ -18,14 +20,6 @@ GAIN = 0.98
 OFFSET = 3e-3
 LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)
 
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as table:
-        table.write("".join(f" {name:<15}" for name in names) + "\n")
-        for row in rows:
-            table.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
 def dc_run(path, level, side, shift=0.0, last_step=0.0, preset=PRESET):

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tables import write_table
+
 HERE = Path(__file__).resolve().parent
 PERIOD = 100e-9
 EDGE = 0.2e-9
@@ -16,14 +18,6 @@ STEP_CYCLE = 2
 HOLD_CYCLES = 25
 TAIL = 10 * PERIOD
 
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as table:
-        table.write("".join(f" {name:<15}" for name in names) + "\n")
-        for row in rows:
-            table.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
 def pwl(points, times):

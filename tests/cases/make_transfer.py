@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tables import write_table
+
 HERE = Path(__file__).resolve().parent
 PERIOD = 100e-9
 EDGE = 0.2e-9
@@ -18,14 +20,6 @@ COARSE_DELAY = 1.2e-9
 FINE_DELAY = 1.9e-9
 DRIFT = 0.2e-3
 
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as table:
-        table.write("".join(f" {name:<15}" for name in names) + "\n")
-        for row in rows:
-            table.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
 def pulse(points, start, stop):
