@@ -350,3 +350,35 @@ C {sg13g2_pr/cap_cpara.sym} 3920 580 0 0 {name=C19 model=cparasitic spiceprefix=
 C {lab_pin.sym} 3920 550 0 0 {name=l199 lab=p2b}
 C {lab_pin.sym} 3920 610 0 0 {name=l200 lab=vss}
 T {phase wire} 4010 570 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 720 0 0 {name=C21 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 3920 690 0 0 {name=l201 lab=p1}
+C {lab_pin.sym} 3920 750 0 0 {name=l202 lab=vss}
+T {buffer wire} 4010 710 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 860 0 0 {name=C22 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 3920 830 0 0 {name=l203 lab=p2}
+C {lab_pin.sym} 3920 890 0 0 {name=l204 lab=vss}
+T {buffer wire} 4010 850 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 1000 0 0 {name=C23 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 3920 970 0 0 {name=l205 lab=p1x1}
+C {lab_pin.sym} 3920 1030 0 0 {name=l206 lab=vss}
+T {delay wire} 4010 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3920 1140 0 0 {name=C24 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 3920 1110 0 0 {name=l207 lab=p1x2}
+C {lab_pin.sym} 3920 1170 0 0 {name=l208 lab=vss}
+T {delay wire} 4010 1130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 4480 -400 0 0 {name=C25 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 4480 -430 0 0 {name=l209 lab=p2x1}
+C {lab_pin.sym} 4480 -370 0 0 {name=l210 lab=vss}
+T {delay wire} 4570 -410 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 4480 -260 0 0 {name=C26 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 4480 -290 0 0 {name=l211 lab=p2x2}
+C {lab_pin.sym} 4480 -230 0 0 {name=l212 lab=vss}
+T {delay wire} 4570 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 4480 -120 0 0 {name=C27 model=cparasitic spiceprefix=X C=3f}
+C {lab_pin.sym} 4480 -150 0 0 {name=l213 lab=vin}
+C {lab_pin.sym} 4480 -90 0 0 {name=l214 lab=vss}
+T {input wire to S1} 4570 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 4480 20 0 0 {name=C28 model=cparasitic spiceprefix=X C=3f}
+C {lab_pin.sym} 4480 -10 0 0 {name=l215 lab=vcm}
+C {lab_pin.sym} 4480 50 0 0 {name=l216 lab=vss}
+T {vcm wire to S2 and S6} 4570 10 0 0 0.25 0.25 {}
