@@ -25,7 +25,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9
   alterparam level = $&level_now
   alterparam start = $&start_now
   reset
-  tran 0.2n 3200n
+  tran 0.1n 3200n
   let vin = v(vin_source)
   let vout = v(vout)
   let phi2 = v(phi2)

@@ -14,7 +14,7 @@ rin vin_source vin 1k
 .control
 shell rm -f step.dat
 save vin_source vout phi2 late
-tran 0.2n 3800n
+tran 0.1n 3800n
 set wr_singlescale
 set wr_vecnames
 let vin = v(vin_source)

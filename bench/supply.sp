@@ -12,7 +12,7 @@ rin vin_source vin 1k
 * The 2 uA into iref is drawn from vdd in the fixture, so the vdd current holds it.
 .control
 save vsupply#branch
-tran 0.2n 1500n
+tran 0.1n 1500n
 meas tran supply_a avg i(vsupply) from=100n to=1500n
 let average_ua = -supply_a*1e6
 print average_ua

@@ -15,7 +15,7 @@ rin vin_source vin 1k
 .control
 shell rm -f transfer.dat
 save phi2 vdd late xdut.vx xdut.xcore.s xdut.xcore.e1u xdut.xcore.e1d xdut.xcore.e2u xdut.xcore.e2d
-tran 0.2n 3200n
+tran 0.1n 3200n
 set wr_singlescale
 set wr_vecnames
 let phi2 = v(phi2)

@@ -39,8 +39,12 @@ Timestep failures at vcm
    failure came right after the step had grown to 0.5 to 1 ns. Tolerances (abstol, vntol, reltol),
    gmin, rshunt, maxord, itl4, KLU and newtrunc each moved the failure or hid it at one corner only.
    A step limit of 0.2 ns ran the step bench through at every corner and the transfer bench at slow
-   with mismatch, at about the same CPU time, because Newton needs fewer iterations. Every filter
-   bench now runs ``tran 0.2n``. A 0.5 pF cap_cmim decoupling vcm inside the network is kept, since it
+   with mismatch, but one of the ten runs of the DC bench at typical still stopped at 1.69 us. Every
+   filter bench now runs ``tran 0.1n``. The cause was not
+   found. The failures coincide with a slow edge through a high-gain stage (the replica receiver or
+   the comparator's level converter), and Newton fails from the last accepted point at any step
+   size, which points at the device models' charge derivatives rather than at the circuit.
+   A 0.5 pF cap_cmim decoupling vcm inside the network is kept, since it
    holds vcm against the S2 charge step that the pin's 1 kOhm would pass.
 
 Operating point with phi1 low
