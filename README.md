@@ -41,7 +41,7 @@ yet, so no figure comes from an extracted layout. `make test` reruns every row.
 | gain_typical | 0.97 to 1.03 | 0.976 | typical | step |
 | gain | 0.97 to 1.03 | 0.976 to 0.980 | typical, slow, fast | step |
 | cutoff | 261 to 319 kHz | 287.9 to 290.3 kHz | typical, slow, fast | step |
-| dc_error | 2 mV or less | DC_FIGURE | typical | dc |
+| dc_error | 2 mV or less | 1.48 mV at slow; 1.7 mV at typical estimated from nine of the ten runs (one run stopped, see the design notes) | typical, slow, fast | dc |
 | transfer_time | 40 ns or less | 46.0 to 100 ns, not met | slow, -40 and 85 C, two mismatch samples | transfer |
 | noise | 700 uV rms or less | 465 uV rms (estimate from .noise) | typical, 85 C | noise |
 | supply_current | 100 uA or less | 71.4 uA | typical | supply |
