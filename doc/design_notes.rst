@@ -47,6 +47,12 @@ Timestep failures at vcm
    A 0.5 pF cap_cmim decoupling vcm inside the network is kept, since it
    holds vcm against the S2 charge step that the pin's 1 kOhm would pass.
 
+Repeated time rows
+   In the CI run of 2026-12-24 the DC script refused one run at slow because its table printed
+   the breakpoint 2.4972 us three times: ngspice settles at a breakpoint and may print it more than
+   once. The table reader keeps the last row at a repeated time and still refuses time that runs
+   backwards. The run then gives 1.49 mV.
+
 Operating point with phi1 low
    With both clocks low at t = 0, the latches have no defined state and the operating point failed at
    slow. The fixture starts phi1 high, which clears the latches, and a nodeset gives the fine latch
@@ -64,8 +70,8 @@ Late flag at the forced stop
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
 
 Transfer time
-   The transfer-time row is not met. The records so far, from the transfer bench at slow with two
-   mismatch samples at -40 and 85 C:
+   The transfer-time row is not met. The two attempts below were judged on the transfer bench at slow
+   with two mismatch samples at -40 and 85 C:
 
    1. First cut (control 1.05 and 1.17 ns, replica 5.2 ns): 6 to 8 of 30 transfers unfinished at
       phi2's fall, figure 100 ns.
@@ -76,6 +82,11 @@ Transfer time
    coarse decision and 22 ns of fine retrace at 0.23 mV/ns. The retrace scales with the coarse
    decision delay times I1/I2, so a faster comparator, or a larger fine current with the dead band
    it brings into the DC error, is the next step.
+
+   The sign-off configuration runs ten samples at each temperature. In its CI run of 2026-12-24, on
+   the circuit of attempt 2, 6 of 20 samples give 45.6 to 46.7 ns. In the other 14, 1 to 5 of 30
+   transfers end after phi2 falls, all in cycles 26 to 30, where the step is largest: there the
+   coarse phase ends 23 ns after phi2 rises and the fine retrace takes 25 ns.
 
 Comparator
 ----------

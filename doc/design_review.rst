@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 A second review of the plan followed, also by reading alone. Each finding below names the run that
-covers it and that run's first figure at the typical corner, from the schematic. Runs are
-``signoff sim signoff/cbsc_lpf.toml BENCH`` at the corner given.
+covers it and that run's figure, from the schematic, in the sign-off run of ``make test`` in a
+fresh clone on 2026-12-24: at the typical corner where the run has one, else at the corner named.
+A single run is ``signoff sim signoff/cbsc_lpf.toml BENCH`` at the corner given.
 
 First review
 ------------
@@ -21,42 +22,48 @@ First review
        deliver up to 20 fC a cycle. The budget had been closed on a held output.
      - high
      - Timing budget closed on 20 fC. The model is to use the floating-output equations.
-     - transfer at slow with mismatch (worst_ns); dc (error_mv); model agreement not built yet
+     - transfer at slow with mismatch (worst_ns 45.6 to 100 ns, not met); dc (error_mv 1.66 mV);
+       model agreement not built yet
    * - The direction was latched 1 to 2 ns after phi2 rose, before vx settled, and a crossing latch
        could fire on the settling edge.
      - high
      - S2 and S8 matched (8 kOhm at slow). The direction latch waits for a replica RC (5.2 ns at
        slow) and for complementary comparator outputs. The crossing latches need the stored
        direction.
-     - step, late cycles through the reversal (late_cycles); transfer, vx drift (vx_drift_mv)
+     - step, late cycles through the reversal (late_cycles 0); transfer at slow with mismatch, vx
+       drift (vx_drift_mv 0.36 to 0.48 mV)
    * - Spending the 3 ns comparator limit on both decisions makes the retrace too long and the dead
        band too wide.
      - high
      - Internal targets of 1.2 ns (coarse) and 1.9 ns (fine). The comparator reaches 1.9 to 2.1 ns
        and 2.5 ns at slow, so the targets are missed (see the design notes), and the margin is
        taken from the transfer-time budget.
-     - comparator at slow (delay_ns, coarse and fine delays apart); dc; transfer
+     - comparator at slow (delay_ns 2.49 ns; coarse 1.91 and 2.12 ns, fine 2.47 and 2.49 ns); dc
+       (error_mv 1.66 mV); transfer
    * - A series transmission gate in the current path is nearly off at slow and dumps the cascode
        node's charge onto vout.
      - high
      - No switch in the current path. Each source is steered between vout and a dump node on vcm,
        with dummies and break-before-make drive. S steers every path off vout at once, and the E
        signals fall after it.
-     - sources at 1.08 V and -40 C (headroom_v, handover_fc, fineoff_diff_fc)
+     - sources at 1.08 V and -40 C (headroom_v 0.945 V, handover_fc 0.38 fC, fineoff_diff_fc
+       0.022 fC)
    * - Gating the comparator by its tail gates kicks the vbn line.
      - high
      - Series switches with the tail gates left on vbn, vbn on its own branch with 1.5 pF.
-     - comparator with enables toggling at 10 MHz (delay_ns, settle_error_pct)
+     - comparator at slow with enables toggling at 10 MHz (delay_ns 2.49 ns, settle_error_pct
+       3.0%)
    * - ``late`` taken from S races the forced stop, and a coarse phase still running at phi2's fall
        was not counted.
      - medium
      - ``late`` is the complement of the fine latch, which holds from phi2's fall to the next phi2.
        The forced stop uses phi2d.
-     - step (late_cycles); the test-mode bench is not built yet
+     - step (late_cycles 0); the test-mode bench is not built yet
    * - The benches as first planned missed 30 minutes of CI.
      - medium
      - Benches sized in cycles. CPU per cycle is recorded from the first typical run.
-     - whole CI run, recorded in the closing note
+     - whole CI run of 2026-12-24: 44 minutes wall and 238 CPU-minutes on 8 cores, over the
+       specification's 30-minute aim (on the pending list as ci_time)
 
 Second review
 -------------
@@ -76,12 +83,12 @@ Second review
        latch's condition needs a second crossing. The transfer measurement counts a transfer as
        unfinished unless a fine phase ran and moved vx back by at least the coarse slope times
        0.3 ns.
-     - transfer at slow with mismatch (worst_ns, unfinished)
+     - transfer at slow with mismatch (worst_ns 45.6 to 100 ns, unfinished 0 to 5 of 30)
    * - Approaching a level from one side only can miss the dead band.
      - high
      - Each DC run starts 30 mV below or above the ideal output and runs 32 periods. The
        measurement refuses a level that was not approached from both sides by at least 10 mV.
-     - dc (error_mv)
+     - dc (error_mv 1.66 mV)
    * - Miscount and model time-constant errors have only a maximum, so a large negative error
        passes.
      - medium

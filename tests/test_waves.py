@@ -38,11 +38,20 @@ def test_read_table(tmp_path):
     assert list(table["time"]) == [0.0, 1e-9]
 
 
+def test_read_table_repeated_time(tmp_path):
+    # ngspice may print a breakpoint more than once; the last row stands.
+    path = write(tmp_path / "a.dat", " time vout\n 0 0.5\n 1e-9 0.6\n 1e-9 0.7\n 2e-9 0.8\n")
+    table = waves.read_table(path, ["vout"])
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(table["vout"]) == [0.5, 0.7, 0.8]
+
+
 @pytest.mark.parametrize("text, message", [
     (" time vout\n 0 0.5\n 1e-9 0.6", "ends inside a line"),
     (" time vout\n 0 0.5\n 1e-9\n", "line 3 has 1 fields"),
     (" time vout\n 0 0.5\n 1e-9 O.6\n", "line 3 is not numeric"),
-    (" time vout\n 0 0.5\n 0 0.6\n", "time does not rise"),
+    (" time vout\n 0 0.5\n 0 0.6\n", "fewer than two distinct times"),
+    (" time vout\n 0 0.5\n 2e-9 0.6\n 1e-9 0.7\n", "time runs backwards"),
     (" time vout\n 0 0.5\n", "fewer than two samples"),
     (" time phi2\n 0 0.5\n 1e-9 0.6\n", "no column vout"),
     (" vout time\n 0 0.5\n 1e-9 0.6\n", "header that starts with time"),

@@ -33,23 +33,24 @@ and Castello, section II).
 ## Results
 
 All figures are from the schematic (the leaves' xschem netlists with estimated wire loads), made
-by `signoff sim signoff/cbsc_lpf.toml BENCH` on this version of the circuit. The core is not drawn
-yet, so no figure comes from an extracted layout. `make test` reruns every row.
+by the sign-off run of `make test` in a fresh clone on 2026-12-24, on the circuit of this version.
+The core is not drawn yet, so no figure comes from an extracted layout. `make test` reruns every
+row.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
 | gain_typical | 0.97 to 1.03 | 0.976 | typical | step |
 | gain | 0.97 to 1.03 | 0.976 to 0.980 | typical, slow, fast | step |
-| cutoff | 261 to 319 kHz | 287.9 to 290.3 kHz | typical, slow, fast | step |
-| dc_error | 2 mV or less | 1.48 mV at slow; 1.7 mV at typical estimated from nine of the ten runs (one run stopped, see the design notes) | typical, slow, fast | dc |
-| transfer_time | 40 ns or less | 46.0 to 100 ns, not met | slow, -40 and 85 C, two mismatch samples | transfer |
+| cutoff | 261 to 319 kHz | 287.5 to 290.3 kHz | typical, slow, fast | step |
+| dc_error | 2 mV or less | 1.66 mV at typical, 1.49 mV at slow, 1.43 mV at fast | typical, slow, fast | dc |
+| transfer_time | 40 ns or less | 45.6 to 100 ns, not met | slow, 1.08 V, -40 and 85 C, ten mismatch samples each | transfer |
 | noise | 700 uV rms or less | 465 uV rms (estimate from .noise) | typical, 85 C | noise |
-| supply_current | 100 uA or less | 71.4 uA | typical | supply |
+| supply_current | 100 uA or less | 72.2 uA | typical | supply |
 | comparator_delay | 3 ns or less | 2.49 ns | slow | comparator |
 | source_headroom | 0.8 V or more | 0.942 to 0.945 V | 1.08 V, -40 C, each process | sources |
 | thd, model_agreement | model | not built | | |
 | testmode rows, logic and flow rows | | not built | | |
-| gain_1v0, cutoff_1v0 (stretch) | as above | 0.975, 289.8 kHz | typical at 1.0 V | step |
+| gain_1v0, cutoff_1v0 (stretch) | as above | 0.975, 289.4 kHz | typical at 1.0 V | step |
 
 Rows not met and parts not built stand in signoff/pending with their reasons.
 
