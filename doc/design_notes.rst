@@ -84,7 +84,7 @@ Transfer time
    it brings into the DC error, is the next step.
 
    The sign-off configuration runs ten samples at each temperature. In its CI run of 2026-12-24, on
-   the circuit of attempt 2, 6 of 20 samples give 45.6 to 46.7 ns. In the other 14, 1 to 5 of 30
+   the circuit of attempt 2, 5 of 20 samples give 45.6 to 46.7 ns. In the other 15, 1 to 5 of 30
    transfers end after phi2 falls, all in cycles 26 to 30, where the step is largest: there the
    coarse phase ends 23 ns after phi2 rises and the fine retrace takes 25 ns.
 
