@@ -62,8 +62,8 @@ First review
    * - The benches as first planned missed 30 minutes of CI.
      - medium
      - Benches sized in cycles. CPU per cycle is recorded from the first typical run.
-     - whole CI run of 2026-12-24: 44 minutes wall and 238 CPU-minutes on 8 cores, over the
-       specification's 30-minute aim (on the pending list as ci_time)
+     - whole CI runs of 2026-12-24: 44 to 50 minutes wall and 238 to 269 CPU-minutes on 8 cores,
+       over the specification's 30-minute aim (on the pending list as ci_time)
 
 Second review
 -------------

@@ -63,13 +63,12 @@ def read_table(path, names, start=None):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds nan or inf")
-    time = data[:, header.index("time")]
-    if np.any(np.diff(time) < 0):
+    step = np.diff(data[:, header.index("time")])
+    if np.any(step < 0):
         raise MeasureError(f"{path}: time runs backwards")
     # ngspice may print a breakpoint time more than once while it settles
     # there; the last row at that time is the accepted one.
-    last = np.append(np.diff(time) > 0, True)
-    data = data[last]
+    data = data[np.append(step > 0, True)]
     if len(data) < 2:
         raise MeasureError(f"{path}: fewer than two distinct times")
     return {name: data[:, header.index(name)] for name in wanted}
