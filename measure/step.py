@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.optimize import curve_fit
 
 from measure import waves
 from measure.waves import MeasureError
@@ -18,40 +19,27 @@ def median_level(time, values, start, end):
 
 def fit_exponential(time, values):
     """(a, b, tau, residuals) of the least-squares fit values = a + b exp(-(time - time[0]) / tau)."""
-    elapsed = time - time[0]
     spacing = float(np.median(np.diff(time)))
+    elapsed = (time - time[0]) / spacing
+    span = values[-1] - values[0]
 
-    def solve(log_tau):
-        basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / math.exp(log_tau))])
-        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
-        residuals = values - basis @ coefficients
-        return float(residuals @ residuals), coefficients, residuals
+    def model(elapsed, a, b, tau):
+        return a + b * np.exp(-elapsed / tau)
 
-    # COARSE SEARCH
-    grid = np.linspace(math.log(0.05 * spacing), math.log(100 * spacing), 400)
-    errors = [solve(log_tau)[0] for log_tau in grid]
-    best = int(np.argmin(errors))
-    if best in (0, len(grid) - 1):
-        raise MeasureError(f"the fitted time constant runs to the edge of the search ({math.exp(grid[best]) * 1e9:.4g} ns)")
-
-    # GOLDEN-SECTION REFINEMENT
-    low, high = grid[best - 1], grid[best + 1]
-    ratio = (math.sqrt(5) - 1) / 2
-    inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
-    error_low, error_high = solve(inner_low)[0], solve(inner_high)[0]
-    for _ in range(80):
-        if error_low < error_high:
-            high, inner_high, error_high = inner_high, inner_low, error_low
-            inner_low = high - ratio * (high - low)
-            error_low = solve(inner_low)[0]
-        else:
-            low, inner_low, error_low = inner_low, inner_high, error_high
-            inner_high = low + ratio * (high - low)
-            error_high = solve(inner_high)[0]
-
-    log_tau = (low + high) / 2
-    _, (a, b), residuals = solve(log_tau)
-    return float(a), float(b), math.exp(log_tau), residuals
+    # START AND BOUNDS
+    # The start takes tau from the first sample past 63% of the total move,
+    # and the fit works in periods so that its three parameters are of one size.
+    moved = np.nonzero(np.abs(values - values[0]) >= 0.63 * abs(span))[0]
+    guess = (values[-1], -span, max(float(elapsed[moved[0]]), 0.5))
+    bounds = ([-np.inf, -np.inf, 0.05], [np.inf, np.inf, 100.0])
+    try:
+        (a, b, tau), _ = curve_fit(model, elapsed, values, p0=guess, bounds=bounds, x_scale=(0.1, 0.1, 1.0))
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"the exponential fit does not converge: {error}") from None
+    if not 0.051 < tau < 99.9:
+        raise MeasureError(f"the fitted time constant runs to the edge of its bounds ({tau * spacing * 1e9:.4g} ns)")
+    residuals = values - model(elapsed, a, b, tau)
+    return float(a), float(b), float(tau) * spacing, residuals
 
 
 def measure(folder):
@@ -111,12 +99,16 @@ def measure(folder):
         raise MeasureError(f"{path.name}: {len(after_reversal)} phi2 falls with a late sample follow the reversal, "
                            f"{REVERSAL_CYCLES} are needed")
 
+    # HELD OUTPUT
+    held = np.max(waves.hold_steps(table, periods, threshold, SAMPLE_LEAD, LATE_DELAY, path.name))
+
     return {
         "gain": (asymptote - start) / (level_after - level_before),
         "fc_khz": 1 / (2 * math.pi * tau) / 1e3,
         "fit_rms_mv": math.sqrt(float(np.mean(residuals ** 2))) * 1e3,
         "late_cycles": int(np.count_nonzero(late_high[after_reversal])),
         "late_total": int(np.count_nonzero(late_high)),
+        "hold_step_mv": held * 1e3,
     }
 
 

@@ -174,6 +174,21 @@ def phi2_periods(table, threshold, path="table"):
     return np.column_stack([pulses, ends])[whole]
 
 
+def hold_steps(table, periods, threshold, lead, late_delay, path="table"):
+    """|vout(next phi2 rise - lead) - vout(phi2 fall - lead)| of each whole period whose late flag is low.
+
+    periods are rows of phi2_periods. The late flag is read late_delay after phi2 falls.
+    """
+    time, vout = table["time"], table["vout"]
+    late = sample(time, table["late"], periods[:, 1] + late_delay) > threshold
+    held = periods[~late]
+    if not len(held):
+        raise MeasureError(f"{path}: no whole period with its late flag low, so no held output to measure")
+    transferred = sample(time, vout, held[:, 1] - lead)
+    before_next = sample(time, vout, held[:, 2] - lead)
+    return np.abs(before_next - transferred)
+
+
 def run(name, measure, argv=None):
     """Print the figures of measure(run folder); a MeasureError ends the process with its message."""
     try:

@@ -78,6 +78,25 @@ def test_threshold_from_environment(folder, capsys, monkeypatch):
     assert "phi2 never crosses 1.5 V" in failure(folder)
 
 
+@pytest.mark.parametrize("case", ["hold_up", "hold_down"])
+def test_held_output_step(folder, capsys, case):
+    """5 mV is the largest step while vout is held, up in one case and down later in the other; the 9 mV step is in a late cycle."""
+    load(folder, case)
+    result = figures(folder, capsys)
+    assert result["hold_step_mv"] == pytest.approx(5.0, abs=1e-3)
+    assert result["late_total"] == 1
+
+
+def test_held_output_step_with_every_cycle_late(folder):
+    path = load(folder, "hold_up")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    column = lines[0].index("late")
+    for words in lines[1:]:
+        words[column] = "1.2"
+    path.write_text("\n".join(" ".join(words) for words in lines) + "\n")
+    assert "no whole period with its late flag low" in failure(folder)
+
+
 # WAVEFORMS THAT GIVE NO FIGURE
 
 @pytest.mark.parametrize("case, message", [

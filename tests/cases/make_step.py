@@ -35,13 +35,14 @@ def clock(cycles):
 
 
 def step_case(name, low, high, gain=1.0, offset=0.0, pole=POLE, step_at=70e-9, reverse_after=HOLD_CYCLES * PERIOD,
-              late_cycles=(), dither=0.0, frozen=False):
+              late_cycles=(), dither=0.0, frozen=False, kick_gain=0.05, kick_offset=2e-3, kicks=None):
     """An ideal sampled filter driven by a step from low to high and back.
 
     vout ramps to its new sample in phi2 and, once S8 opens, is held with a
     level-dependent kick, so a reading taken outside the end of phi2 gives
-    a gain 5% off.
+    a gain 5% off. kicks replaces that kick by a fixed step in the cycles it names.
     """
+    kicks = kicks or {}
     step_time = STEP_CYCLE * PERIOD + step_at
     reverse_time = step_time + reverse_after
     end = reverse_time + TAIL
@@ -54,7 +55,7 @@ def step_case(name, low, high, gain=1.0, offset=0.0, pole=POLE, step_at=70e-9, r
     settled = VCM + gain * (low - VCM) + offset
     output = settled
     vout_points = []
-    held = settled + 0.05 * (settled - VCM) + 2e-3
+    held = settled + kick_gain * (settled - VCM) + kick_offset
     for cycle in range(cycles):
         start = cycle * PERIOD
         sampled = pwl(vin_points, start + 25e-9)
@@ -65,7 +66,7 @@ def step_case(name, low, high, gain=1.0, offset=0.0, pole=POLE, step_at=70e-9, r
             shown += dither * (-1) ** cycle
         vout_points += [(start + PHI2_RISE + 3e-9, held), (start + PHI2_RISE + 25e-9, shown),
                         (start + PHI2_FALL + 0.5e-9, shown)]
-        held = shown + 0.05 * (shown - VCM) + 2e-3
+        held = shown + kicks.get(cycle, kick_gain * (shown - VCM) + kick_offset)
         vout_points.append((start + PHI2_FALL + 1e-9, held))
 
     late_points = [(0.0, 0.0)]
@@ -100,6 +101,13 @@ def main():
     # The reversal falls in the phi1 that samples the input for the 25th sample
     step_case("reversal_in_phi1", VCM - 0.1, VCM + 0.1, reverse_after=HOLD_CYCLES * PERIOD - 50e-9)
     step_case("frozen", VCM - 0.1, VCM + 0.1, frozen=True)
+
+    # Held output steps only in the named cycles. The largest is 5 mV, and a
+    # 9 mV step in a late cycle must be left out.
+    step_case("hold_up", VCM - 0.1, VCM + 0.1, kick_gain=0.0, kick_offset=0.0,
+              kicks={6: 5e-3, 14: -3e-3, 20: 9e-3}, late_cycles=(20,))
+    step_case("hold_down", VCM + 0.1, VCM - 0.1, kick_gain=0.0, kick_offset=0.0,
+              kicks={6: 3e-3, 14: -5e-3, 20: -9e-3}, late_cycles=(20,))
 
 
 if __name__ == "__main__":

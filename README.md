@@ -81,7 +81,7 @@ Rows not met and parts not built stand in signoff/pending with their reasons.
 ## Running it
 
 The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), GNU
-make, Python 3 with venv, and the sign-off tool `signoff`. Python packages (numpy, pytest) are
+make, Python 3 with venv, and the sign-off tool `signoff`. Python packages (numpy, scipy, pytest) are
 installed into build/venv from PyPI by the make targets that need them.
 
 Step response at the typical corner, which prints the gain and the cutoff:
