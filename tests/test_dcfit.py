@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-
 def load(folder, case):
     """dc_fit, then the runs of case that differ from it."""
     for source in [*sorted((CASES / "dc_fit").glob("dc_*.dat")), *sorted((CASES / f"dc_{case}").glob("dc_*.dat"))]:
@@ -39,14 +38,50 @@ def test_fit(folder, capsys, case):
     """The worst residual is 1.5 mV, in the first two files of dc_fit and, negative, in the second last of dc_reversed.
 
     vout is kicked by 5% of its level once phi2 ends, so a reading taken
-    anywhere but the end of phi2 shows in gain_fit.
+    anywhere but the end of phi2 shows in gain_fit. The last samples at
+    0 mV turn by 0.3 mV, which the fit leaves as a 0.25 mV residual.
     """
     load(folder, case)
     result = figures(folder, capsys)
     assert result["error_mv"] == pytest.approx(1.5, abs=0.01)
     assert result["gain_fit"] == pytest.approx(0.98, abs=1e-4)
     assert result["offset_mv"] == pytest.approx(3.0, abs=0.01)
-    assert result["settle_mv"] == pytest.approx(0.6, abs=0.01)
+    assert result["fit_residual_mv"] == pytest.approx(0.25, abs=0.01)
+
+
+def test_settled_values(folder):
+    """The runs of dc_fit settle to vcm + 0.98 level + 3 mV + their shifts.
+
+    This holds for the dithered runs and for the run whose first sample is
+    1 mV off. The two runs whose last sample turns are left out.
+    """
+    load(folder, "fit")
+    shifts = {0: -1.5, 1: 1.5, 2: 0, 3: 0, 6: 0, 7: 0, 8: -0.9, 9: 0.9}
+    for number, shift in shifts.items():
+        run = dcfit.read_run(folder, number)
+        level = round(run["level"] - 0.6, 6)
+        assert run["settled"] == pytest.approx(0.6 + 0.98 * level + 3e-3 + shift * 1e-3, abs=20e-6)
+
+
+@pytest.mark.parametrize("case, error", [("turn_out", 1.91), ("turn_in", 1.42)])
+def test_turned_last_sample(folder, capsys, case, error):
+    """The worse of a run's fitted value and its last sample counts.
+
+    The 1.5 mV runs' last samples turn 0.4 mV. Turned away from the line the
+    last sample gives the error, turned towards it the fitted value does,
+    pulled in by a fifth of the turn.
+    """
+    load(folder, case)
+    result = figures(folder, capsys)
+    assert result["error_mv"] == pytest.approx(error, abs=0.01)
+    assert result["gain_fit"] == pytest.approx(0.98, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["hold_up", "hold_down"])
+def test_held_output_step(folder, capsys, case):
+    """16 mV is the largest step while vout is held, up first or down second; larger ones are in a late cycle or the first two periods."""
+    load(folder, case)
+    assert figures(folder, capsys)["hold_step_mv"] == pytest.approx(16.0, abs=1e-3)
 
 
 # RUNS THAT GIVE NO FIGURE
@@ -55,6 +90,9 @@ def test_fit(folder, capsys, case):
     ("one_side", "level +100 mV (0.7 V) is not approached from above"),
     ("near", "level +0 mV (0.6 V) is not approached from below"),
     ("four_levels", "expected 5 levels with two runs each"),
+    ("glitch", "dc_3.dat: the pole fit leaves 0.9"),
+    ("short", "dc_0.dat: 12 whole phi2 pulses, 14 are needed"),
+    ("garbled", "dc_2.dat: line 41 is not numeric"),
 ])
 def test_unusable_runs(folder, case, message):
     load(folder, case)
@@ -71,8 +109,16 @@ def test_run_cut_at_a_row(folder):
     load(folder, "fit")
     path = folder / "dc_3.dat"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-20]) + "\n")
+    path.write_text("\n".join(lines[:-1]) + "\n")
     assert "dc_3.dat: ends at" in failure(folder)
+
+
+def test_run_cut_before_its_last_sample(folder):
+    load(folder, "fit")
+    path = folder / "dc_8.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-20]) + "\n")
+    assert "dc_8.dat: 11 whole phi2 pulses, 14 are needed" in failure(folder)
 
 
 def test_run_cut_inside_a_line(folder):
