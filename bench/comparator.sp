@@ -33,7 +33,9 @@ vramp inpsrc inpbase dc 0 pwl(0 -20m
 rinp inpsrc inp 1k
 xinpcap inp vss cap_cmim w=21.6u l=21.6u m=1
 
-xdut vddc vss inp inn en1 en23 vbn outp outn cbsc_comparator
+* The sources sink 1 uA from vth between transfers.
+ivth vth 0 1u
+xdut vddc vss inp inn vth en1 en23 vbn outp outn cbsc_comparator
 
 * CONTROL LOAD
 xlp1n lp1 outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -59,6 +61,10 @@ let supply_v = v(vddc)[0]
 print supply_v
 
 * RAMPS
+* The ramps are centred on the trip point, which sits below vdd by the drop of
+* the shift current in the threshold resistor.
+let centre = (trip_outp + trip_outn) / 2 - supply_v
+alter vofs dc = centre
 save v(inp) v(outp) v(outn) v(en1) v(en23) i(vdd)
 tran 20p 600n
 set wr_singlescale

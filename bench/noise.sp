@@ -24,7 +24,9 @@ vbase inpsrc inpofs {vdd}
 rinp inpsrc inp 1k noisy=0
 xinpcap inp vss cap_cmim w=21.6u l=21.6u m=1
 
-xdut vddc vss inp inn en1 en23 vbn outp outn cbsc_comparator
+* The sources sink 1 uA from vth between transfers.
+ivth vth 0 1u
+xdut vddc vss inp inn vth en1 en23 vbn outp outn cbsc_comparator
 
 * CONTROL LOAD
 xlp1n lp1 outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

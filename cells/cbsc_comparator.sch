@@ -18,7 +18,7 @@ T {4 uA/um keeps VGS above the load drop
 at fast, where the gates sit at vdd} 320 20 0 0 0.2 0.2 {}
 T {The switch sits above the tail
 to keep its charge off vbn} 570 150 0 0 0.2 0.2 {}
-T {28 uA, 28 fingers of the vbn unit} 570 280 0 0 0.2 0.2 {}
+T {28 uA, 28 times the vbn unit} 570 280 0 0 0.2 0.2 {}
 T {25 kOhm drops 0.3 V at 12 uA} 1030 -350 0 0 0.2 0.2 {}
 T {2 uA/um. Narrow, for a small
 Miller load on the first stage} 1020 20 0 0 0.2 0.2 {}
@@ -41,7 +41,8 @@ T {NOR with enb holds outn low while off} 4020 400 0 0 0.2 0.2 {}
 C {iopin.sym} 120 -480 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 340 360 0 1 {name=p2 lab=vss}
 C {ipin.sym} 100 0 0 0 {name=p3 lab=inp}
-C {ipin.sym} 600 0 0 0 {name=p4 lab=inn}
+C {ipin.sym} 560 -120 0 0 {name=p4 lab=inn}
+C {iopin.sym} 520 0 0 1 {name=p10 lab=vth}
 C {ipin.sym} 340 170 0 0 {name=p5 lab=en1}
 C {ipin.sym} 4400 -350 0 0 {name=p6 lab=en23}
 C {ipin.sym} 340 290 0 0 {name=p7 lab=vbn}
@@ -53,7 +54,9 @@ N 680 -450 680 -480 {lab=vdd}
 N 200 -290 200 -30 {lab=a1n}
 N 680 -390 680 -30 {lab=a1p}
 N 100 0 160 0 {lab=inp}
-N 600 0 640 0 {lab=inn}
+N 520 0 640 0 {lab=vth}
+N 560 -30 560 0 {lab=vth}
+N 560 -120 560 -90 {lab=inn}
 N 200 0 260 0 {lab=vss}
 N 680 0 740 0 {lab=vss}
 N 200 30 200 80 {lab=s1}
@@ -76,9 +79,12 @@ N 840 0 860 0 {lab=a1p}
 C {sg13g2_pr/rppd.sym} 200 -320 0 0 {name=R1A model=rppd spiceprefix=X w=0.5u l=24.46u b=0 m=1 body=vss}
 C {sg13g2_pr/rppd.sym} 680 -420 0 1 {name=R1B model=rppd spiceprefix=X w=0.5u l=24.46u b=0 m=1 body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=M1A model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.5u ng=1 m=1}
+C {sg13g2_pr/rppd.sym} 560 -60 0 0 {name=RSH model=rppd spiceprefix=X w=1u l=7.5u b=0 m=1 body=vss}
+T {Threshold resistor: the shift currents
+from the sources drop V_e and V_f here} 360 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=M1B model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.5u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 170 0 0 {name=S1 model=sg13_lv_nmos spiceprefix=X l=0.13u w=4u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 290 0 0 {name=T1 model=sg13_lv_nmos spiceprefix=X l=1u w=28u ng=28 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 290 0 0 {name=T1 model=sg13_lv_nmos spiceprefix=X l=1u w=28u ng=4 m=1}
 C {lab_pin.sym} 260 0 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 740 0 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 500 170 0 1 {name=l3 lab=vss}
@@ -132,7 +138,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=M2B model=sg13_lv_nmos spicepref
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -130 0 1 {name=N2B model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -130 0 0 {name=N2A model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 170 0 0 {name=S2 model=sg13_lv_nmos spiceprefix=X l=0.13u w=4u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 290 0 0 {name=T2 model=sg13_lv_nmos spiceprefix=X l=1u w=24u ng=24 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 290 0 0 {name=T2 model=sg13_lv_nmos spiceprefix=X l=1u w=24u ng=4 m=1}
 C {lab_pin.sym} 860 -480 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 960 0 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 1440 0 0 1 {name=l10 lab=vss}
@@ -192,7 +198,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2060 0 0 0 {name=M3B model=sg13_lv_nmos spicepref
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -130 0 1 {name=N3B model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -130 0 0 {name=N3A model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 170 0 0 {name=S3 model=sg13_lv_nmos spiceprefix=X l=0.13u w=4u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 290 0 0 {name=T3 model=sg13_lv_nmos spiceprefix=X l=1u w=24u ng=24 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 290 0 0 {name=T3 model=sg13_lv_nmos spiceprefix=X l=1u w=24u ng=4 m=1}
 C {lab_pin.sym} 1560 -480 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1660 0 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 2140 0 0 1 {name=l23 lab=vss}
@@ -245,7 +251,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -270 0 0 {name=LM model=sg13_lv_pmos spicepr
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 0 0 0 {name=LA model=sg13_lv_nmos spiceprefix=X l=0.13u w=1.5u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=LB model=sg13_lv_nmos spiceprefix=X l=0.13u w=1.5u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2660 170 0 0 {name=SL model=sg13_lv_nmos spiceprefix=X l=0.13u w=4u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 290 0 0 {name=TL model=sg13_lv_nmos spiceprefix=X l=1u w=24u ng=24 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 290 0 0 {name=TL model=sg13_lv_nmos spiceprefix=X l=1u w=24u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 170 0 0 {name=LR model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
 C {lab_pin.sym} 2680 -500 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 2640 -430 0 0 {name=l35 lab=enb}
@@ -275,7 +281,7 @@ N 3320 290 3320 320 {lab=vss}
 N 3320 320 3320 360 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -270 0 0 {name=CP model=sg13_lv_pmos spiceprefix=X l=0.13u w=1.5u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 170 0 0 {name=SC model=sg13_lv_nmos spiceprefix=X l=0.13u w=4u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 290 0 0 {name=TC model=sg13_lv_nmos spiceprefix=X l=1u w=12u ng=12 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 290 0 0 {name=TC model=sg13_lv_nmos spiceprefix=X l=1u w=12u ng=2 m=1}
 C {lab_pin.sym} 3320 -340 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 3280 170 0 0 {name=l52 lab=en23}
 C {lab_pin.sym} 3380 170 0 1 {name=l53 lab=vss}
@@ -369,6 +375,9 @@ C {lab_pin.sym} 200 610 0 0 {name=l78 lab=inp}
 C {lab_pin.sym} 200 670 0 0 {name=l79 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 380 640 0 0 {name=CINN model=cparasitic spiceprefix=X C=3f}
 C {lab_pin.sym} 380 610 0 0 {name=l80 lab=inn}
+C {sg13g2_pr/cap_cpara.sym} 2000 640 0 0 {name=CVTH model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 2000 610 0 0 {name=l200 lab=vth}
+C {lab_pin.sym} 2000 670 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 380 670 0 0 {name=l81 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 560 640 0 0 {name=CEN1 model=cparasitic spiceprefix=X C=3f}
 C {lab_pin.sym} 560 610 0 0 {name=l82 lab=en1}
