@@ -7,7 +7,7 @@
 vinsource vin_source 0 {vcm+level}
 rin vin_source vin 1k
 
-* Each run starts 20 mV off the ideal output and runs 14 periods, which are fitted with the pole.
+* Each run starts 20 mV off the ideal output and runs 12 periods, which are fitted with the pole.
 * Offset, gain error and a kick before the first transfer bring the start as close as 14 mV to
 * the settled output at typical, so a 15 mV start would miss the 10 mV approach the measurement asks.
 .ic v(vout)={vcm+level+start} v(xdut.vx)={vdd}
@@ -27,7 +27,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9
   alterparam level = $&level_now
   alterparam start = $&start_now
   reset
-  tran 0.1n 1400n
+  tran 0.1n 1200n
   let vin = v(vin_source)
   let vout = v(vout)
   let phi2 = v(phi2)

@@ -5,7 +5,7 @@ from measure.waves import MeasureError
 
 RUNS = 10
 LEVELS = 5
-PERIODS = 14  # end-of-phi2 samples a run needs
+PERIODS = 12  # end-of-phi2 samples a run needs
 POLE = 0.5 / (0.5 + 0.1)  # Cf / (Cf + Cs2)
 SAMPLE_LEAD = 1e-9  # vout is read this long before phi2 falls
 LATE_DELAY = 20e-9  # late is read this long after phi2 falls

@@ -39,14 +39,14 @@ def test_fit(folder, capsys, case):
 
     vout is kicked by 5% of its level once phi2 ends, so a reading taken
     anywhere but the end of phi2 shows in gain_fit. The last samples at
-    0 mV turn by 0.3 mV, which the fit leaves as a 0.25 mV residual.
+    0 mV turn by 0.3 mV, which the fit leaves as a 0.23 mV residual.
     """
     load(folder, case)
     result = figures(folder, capsys)
     assert result["error_mv"] == pytest.approx(1.5, abs=0.01)
     assert result["gain_fit"] == pytest.approx(0.98, abs=1e-4)
     assert result["offset_mv"] == pytest.approx(3.0, abs=0.01)
-    assert result["fit_residual_mv"] == pytest.approx(0.25, abs=0.01)
+    assert result["fit_residual_mv"] == pytest.approx(0.235, abs=0.01)
 
 
 def test_settled_values(folder):
@@ -63,13 +63,13 @@ def test_settled_values(folder):
         assert run["settled"] == pytest.approx(0.6 + 0.98 * level + 3e-3 + shift * 1e-3, abs=20e-6)
 
 
-@pytest.mark.parametrize("case, error", [("turn_out", 1.91), ("turn_in", 1.42)])
+@pytest.mark.parametrize("case, error", [("turn_out", 1.93), ("turn_in", 1.39)])
 def test_turned_last_sample(folder, capsys, case, error):
     """The worse of a run's fitted value and its last sample counts.
 
     The 1.5 mV runs' last samples turn 0.4 mV. Turned away from the line the
     last sample gives the error, turned towards it the fitted value does,
-    pulled in by a fifth of the turn.
+    pulled in by 0.11 mV.
     """
     load(folder, case)
     result = figures(folder, capsys)
@@ -91,7 +91,7 @@ def test_held_output_step(folder, capsys, case):
     ("near", "level +0 mV (0.6 V) is not approached from below"),
     ("four_levels", "expected 5 levels with two runs each"),
     ("glitch", "dc_3.dat: the pole fit leaves 0.9"),
-    ("short", "dc_0.dat: 12 whole phi2 pulses, 14 are needed"),
+    ("short", "dc_0.dat: 10 whole phi2 pulses, 12 are needed"),
     ("garbled", "dc_2.dat: line 41 is not numeric"),
 ])
 def test_unusable_runs(folder, case, message):
@@ -118,7 +118,7 @@ def test_run_cut_before_its_last_sample(folder):
     path = folder / "dc_8.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-20]) + "\n")
-    assert "dc_8.dat: 11 whole phi2 pulses, 14 are needed" in failure(folder)
+    assert "dc_8.dat: 9 whole phi2 pulses, 12 are needed" in failure(folder)
 
 
 def test_run_cut_inside_a_line(folder):

@@ -14,7 +14,7 @@ PHI2_FALL = 97e-9
 VDD = 1.2
 VCM = 0.6
 POLE = 5 / 6  # Cf / (Cf + Cs2)
-CYCLES = 14
+CYCLES = 12
 START = 20e-3  # off the ideal output, as in the testbench
 GAIN = 0.98
 OFFSET = 3e-3
@@ -121,7 +121,7 @@ def main():
     dc_case("turn_in", changed(runs, {0: {"turn": 0.4e-3}, 1: {"turn": -0.4e-3}}), [0, 1])
 
     dc_case("glitch", changed(runs, {3: {"glitch": 1e-3}}), [3])
-    dc_case("short", changed(runs, {number: {"cycles": 12} for number in range(10)}))
+    dc_case("short", changed(runs, {number: {"cycles": 10} for number in range(10)}))
 
     # Held-output steps of 16 mV are the largest; the ones in the first two
     # periods and in a late cycle are left out.

@@ -76,7 +76,6 @@ Rows not met and parts not built stand in signoff/pending with their reasons.
 | measure/ | Python measurements run after the decks, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
-| tools/ | the schematic placement tool that first wrote the leaves from their SPICE cut |
 
 ## Running it
 
