@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist venv test scripts signoff step lock clean
+.PHONY: all netlist venv test scripts signoff step montecarlo lock clean
 
 all: netlist
 
@@ -39,6 +39,14 @@ test: netlist scripts
 # step response at typical: gain and cutoff
 step: netlist venv
 	signoff sim $(CONFIG) step --corner typical --at vdd=1.2 -j 1 --out build/step
+
+# transfer time with 50 mismatch samples at slow, -40 and 85 C; not part of CI
+MONTECARLO := signoff sim $(CONFIG) transfer --samples 50 -j $(JOBS) --out build/montecarlo
+
+montecarlo: netlist venv
+	$(MONTECARLO)
+	$(PYTHON) -m measure.yields build/montecarlo/spec/values.csv signoff/cbsc_lpf.limits.toml signoff/cbsc_lpf.toml \
+	  --command "make montecarlo ($(MONTECARLO))" > doc/montecarlo.txt
 
 lock:
 	signoff lock

@@ -34,16 +34,25 @@ Enable glitch at phi2 rise
 
 Timestep failures at vcm
    Whole-filter runs stopped with "timestep too small, trouble with node vcm" (once phi1) at
-   different times for different step limits and tolerances, with behavioural stand-ins as well as
-   with transistors, and even with vcm driven through 1 Ohm, so vcm only shows the failure. Every
-   failure came right after the step had grown to 0.5 to 1 ns. Tolerances (abstol, vntol, reltol),
-   gmin, rshunt, maxord, itl4, KLU and newtrunc each moved the failure or hid it at one corner only.
-   A step limit of 0.2 ns ran the step bench through at every corner and the transfer bench at slow
-   with mismatch, but one of the ten runs of the DC bench at typical still stopped at 1.69 us. Every
-   filter bench now runs ``tran 0.1n``. The cause was not
-   found. The failures coincide with a slow edge through a high-gain stage (the replica receiver or
-   the comparator's level converter), and Newton fails from the last accepted point at any step
-   size, which points at the device models' charge derivatives rather than at the circuit.
+   different times for different step limits and tolerances. The node named is not the cause: it is
+   the first node in the matrix that no source fixes, and a node added ahead of it takes the name.
+   We cut the circuit down, one corner at a time, with the step limit at 2 ns:
+
+   - The step bench fails at every corner within 30 to 100 s (typical at 262.87 ns).
+   - The core alone (comparator, control, sources, a capacitor network) fails at slow at 584 ns.
+   - The core with ideal current sources still fails, and so does the control alone inside the loop
+     with a behavioural comparator and ideal sources (slow at 0.97 us, typical at 1.18 us).
+   - The control alone, with its comparator inputs driven by PWL sources or by RC-smoothed steps,
+     runs clean at every corner.
+
+   Every failure falls 8 to 42 ns into phi2, on the comparator output edge that sets a control latch,
+   so it needs the loop closed through the control's latches. Replacing every passive by an ideal one
+   and raising itl4 changed nothing. trtol=1, maxord=1 or chgtol=1e-15 remove it, at three to five
+   times the cost of the 0.1 ns limit. The core at 0.3 and 0.5 ns still failed at typical and fast
+   and ran through at 0.2 ns at every corner, and one of the ten dc runs at typical had failed at
+   0.2 ns before. The cause is therefore not found, and every filter bench keeps ``tran 0.1n``. At
+   that limit a cycle takes about 4,700 Newton iterations and 8 to 11 CPU-seconds; at 0.5 ns it would
+   take about 3,500, so the limit is not what makes a cycle expensive.
    A 0.5 pF cap_cmim decoupling vcm inside the network is kept, since it
    holds vcm against the S2 charge step that the pin's 1 kOhm would pass.
 
