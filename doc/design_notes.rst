@@ -74,6 +74,20 @@ Control latency
    pulls S down directly, with the fine latch set behind it, and E2u and E2d come from a NAND of
    the coarse latch. The control now takes 0.8 ns and 0.5 ns.
 
+Held-output step at phi2's fall
+   vout stepped by +6 to +12 mV at typical and up to +16 mV at fast when phi2 fell, nearly in
+   proportion to vout, and kept the step into the next phi2, so falling transfers ran longer than
+   rising ones. Held at five levels over +/-200 mV in a scratch deck, the step split into about
+   +3 mV from S4 and S7 turning off through the vx island, a part of S8's channel charge that grew
+   with vout (S7 has already isolated Cs2's other plate, so the charge has nowhere else to go), and
+   +1.7 or -2.5 mV from the comparator enables. S8 is now a 0.25 um long pair (NMOS 1 um, PMOS 2 um)
+   with half-size dummies on vout driven by the inverse phases, and a PMOS dummy on vx under phi2.
+   The scratch deck then gave +0.06 to +0.24 and -0.36 mV at typical, +0.43 to -0.99 mV at slow and
+   -0.24 to +0.69 mV at fast, against 0.8 to 12.2 mV before.
+   With the step gone, the transfer bench at slow, 1.08 V (nominal, threshold shifts on) gives
+   31.0 and 32.6 ns at the rising zero crossing and 31.1 and 31.5 ns at the falling one, at -40 and
+   85 C, so the sign-off configuration keeps the rising crossing, the worse at 85 C.
+
 Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
@@ -96,6 +110,17 @@ Transfer time
    the circuit of attempt 2, 5 of 20 samples give 45.6 to 46.7 ns. In the other 15, 1 to 5 of 30
    transfers end after phi2 falls, all in cycles 26 to 30, where the step is largest: there the
    coarse phase ends 23 ns after phi2 rises and the fine retrace takes 25 ns.
+
+   3. Threshold shifts (third attempt). The comparator's second input sits on vth, tied to inn by
+      an rppd resistor of about 2.3 kOhm, and the sources sink a steered current from vth. The
+      coarse branch (0.9 uA) moves the threshold about 2 mV ahead of the reference in the coarse
+      direction, and the fine branch (0.1 uA) about 0.23 mV in the fine direction, so the coarse
+      phase stops about t_e = V_e/R1 early and the fine phase has less to retrace. With the shifts
+      the coarse-end overshoot at ff, 1.32 V is 0.88 ns at -40 C and 1.05 ns at 85 C (overshoot
+      bench, nominal), against the 0.3 ns row. Raising the coarse branch to 1.2 and 1.4 uA left
+      0.66 and 0.61 ns at -40 C and bought little time, so 0.9 uA is kept. On the nominal transfer
+      bench at slow, 1.08 V, the worst transfer ends 31.0 ns (-40 C) and 32.6 ns (85 C) after phi2
+      rises, against 46.8 and 47.2 ns before.
 
 Comparator
 ----------
@@ -157,3 +182,9 @@ Charge injection of the steering switches
 Ratio drift at fast and 85 C
    At ff, 1.32 V and 85 C the reference cascodes run in triode and the ratios come out 7 to 9% high.
    This is inside the 10% window but with little margin, and is not fixed yet.
+
+Kick of the shift steering on vth
+   The first shift branches steered with a PMOS to vth and an NMOS to vdd. Their gates swing the
+   cascode node by opposite amounts, which put about 2.5 fC on vth at each E edge and stopped the
+   fine phase of down transfers early. Both sides are now NMOS switches of the same size, driven by
+   E and its local inverse.
