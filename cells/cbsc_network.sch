@@ -26,6 +26,12 @@ T {0.5 pF holds vcm against the S2 charge step,
 which the 1 kOhm pin impedance would pass} 60 100 0 0 0.2 0.2 {}
 T {Rail switches are kept small
 for low injection} 1250 -150 0 0 0.2 0.2 {}
+T {Dummy for S4 and S7: takes back
+their charge on vx at phi2's fall} 1400 -120 0 0 0.2 0.2 {}
+T {Half-size dummies of S8 take back its channel
+charge, which stays on vout because S7 has
+already isolated Cs2's other plate} 2220 -470 0 0 0.2 0.2 {}
+T {S8 short and narrow for less charge on vout} 2560 -125 0 0 0.2 0.2 {}
 T {Long channels set about 0.2 ns a stage} 630 740 0 0 0.2 0.2 {}
 T {Series pull-ups doubled for the stack} 1180 740 0 0 0.2 0.2 {}
 C {iopin.sym} 60 -480 0 0 {name=p1 lab=vdd}
@@ -89,8 +95,10 @@ N 1120 -300 1140 -300 {lab=vx}
 N 1140 -300 1280 -300 {lab=vx}
 N 1280 -300 1400 -300 {lab=vx}
 N 1400 -300 1420 -300 {lab=vx}
-N 1420 -300 1560 -300 {lab=vx}
-N 1560 -300 1700 -300 {lab=vx}
+N 1420 -300 1530 -300 {lab=vx}
+N 1530 -300 1560 -300 {lab=vx}
+N 1560 -300 1590 -300 {lab=vx}
+N 1590 -300 1700 -300 {lab=vx}
 N 1400 -300 1400 -200 {lab=vx}
 N 1400 -200 1440 -200 {lab=vx}
 C {lab_wire.sym} 1360 -300 0 0 {name=l16 lab=vx}
@@ -129,8 +137,25 @@ N 2300 -150 2230 -150 {lab=vss}
 N 2480 -150 2540 -150 {lab=vdd}
 N 2300 -50 2230 -50 {lab=vss}
 N 2480 -50 2540 -50 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -150 0 1 {name=M39 model=sg13_lv_nmos spiceprefix=X l=0.5u w=2u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -150 2 1 {name=M40 model=sg13_lv_pmos spiceprefix=X l=0.5u w=4u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -150 0 1 {name=M39 model=sg13_lv_nmos spiceprefix=X l=0.25u w=1u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -150 2 1 {name=M40 model=sg13_lv_pmos spiceprefix=X l=0.25u w=2u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -300 0 1 {name=M41 model=sg13_lv_nmos spiceprefix=X l=0.25u w=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -300 2 1 {name=M42 model=sg13_lv_pmos spiceprefix=X l=0.25u w=1u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -180 3 0 {name=M43 model=sg13_lv_pmos spiceprefix=X l=0.13u w=1u ng=1 m=1}
+N 2300 -330 2300 -360 {lab=vout}
+N 2300 -270 2300 -200 {lab=vout}
+N 2300 -300 2230 -300 {lab=vss}
+N 2480 -330 2480 -360 {lab=vout}
+N 2480 -270 2480 -200 {lab=vout}
+N 2480 -300 2540 -300 {lab=vdd}
+C {lab_pin.sym} 2340 -300 0 1 {name=l115 lab=p2db}
+C {lab_pin.sym} 2440 -300 0 0 {name=l116 lab=p2d}
+C {lab_pin.sym} 2230 -300 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 2540 -300 0 1 {name=l118 lab=vdd}
+N 1530 -200 1530 -300 {lab=vx}
+N 1590 -200 1590 -300 {lab=vx}
+C {lab_pin.sym} 1560 -160 3 0 {name=l119 lab=p2}
+C {lab_pin.sym} 1560 -200 1 0 {name=l120 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -50 2 0 {name=M36 model=sg13_lv_nmos spiceprefix=X l=0.5u w=0.5u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -50 0 0 {name=M37 model=sg13_lv_pmos spiceprefix=X l=0.5u w=1u ng=1 m=1}
 C {lab_pin.sym} 2340 -150 0 1 {name=l22 lab=p2d}
@@ -167,7 +192,9 @@ N 1240 -360 1380 -360 {lab=vout}
 N 1380 -360 1520 -360 {lab=vout}
 N 1520 -360 1660 -360 {lab=vout}
 N 1660 -360 1800 -360 {lab=vout}
-N 1800 -360 2620 -360 {lab=vout}
+N 1800 -360 2300 -360 {lab=vout}
+N 2300 -360 2480 -360 {lab=vout}
+N 2480 -360 2620 -360 {lab=vout}
 N 2620 -360 2620 -200 {lab=vout}
 C {sg13g2_pr/cap_cmim.sym} 1190 -480 3 1 {name=C3 model=cap_cmim spiceprefix=X w=8.11u l=8.11u m=1}
 C {sg13g2_pr/cap_cmim.sym} 1330 -480 3 1 {name=C4 model=cap_cmim spiceprefix=X w=8.11u l=8.11u m=1}
