@@ -69,6 +69,36 @@ Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
 
+Step at phi2's fall
+   vout stepped by +6 to +16 mV when phi2 fell, nearly in proportion to vout. S8 opens after S7 has
+   isolated Cs2's other plate, so S8's channel charge can only go to vout. S8 is now a quarter of its
+   former area (1 um and 2 um at 0.25 um, the same W/L), with half-size dummies on vout driven by the
+   opposite phase, and a 1 um PMOS dummy on vx driven by phi2 takes back the charge of S4 and S7.
+   The step bench now gives a hold step of 0.26 mV at typical, 0.91 mV at slow and 0.59 mV at
+   fast, with gain 0.982 to 0.988 and cutoff 288.8 to 290.3 kHz. The bench takes the step over the
+   cycles of its own run only, where vout spans about +/-100 mV. Short runs held at +/-200 mV and
+   then stepped across the full 400 mV give, over every cycle that is not late:
+
+   ======= ===================== ===========================
+   Corner  Held at +/-200 mV     Step bench and 400 mV steps
+   ======= ===================== ===========================
+   typical -0.45 to +0.06 mV     -0.45 to +0.21 mV
+   slow    -0.43 to +0.25 mV     -0.91 to +0.25 mV
+   fast    -0.34 to +0.37 mV     -0.34 to +0.60 mV
+   ======= ===================== ===========================
+
+   A 400 mV input step leaves 1 to 9 late cycles in a row, and those show up to 1.3 mV at slow and
+   1.6 mV at fast, but their output is not valid anyway.
+
+Power-up
+   The power-up bench ramps vdd and iref from zero over 1 us at slow, with the clocks running and
+   no initial conditions. The operating point at zero supply needs ngspice's transient start, after
+   gmin and source stepping fail. Nothing sticks, but vbn comes up slowly on its decoupling
+   capacitor (XCVBN): 0.15 V when the ramp ends, 0.31 V 300 ns later, and its final 0.395 V about
+   0.9 us after the ramp. Until then the comparator is slow, the first four transfers after vdd
+   reaches 90% end late, and vout overshoots the input by up to 276 mV. From there vout falls with the filter's own pole and is
+   within 20 mV of the input 17 cycles after vdd reaches 90% (within 10 mV after 20).
+
 Transfer time
    The transfer-time row is not met. The two attempts below were judged on the transfer bench at slow
    with two mismatch samples at -40 and 85 C:
