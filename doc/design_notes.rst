@@ -84,20 +84,8 @@ Held-output step at phi2's fall
    with half-size dummies on vout driven by the inverse phases, and a PMOS dummy on vx under phi2.
    The scratch deck then gave +0.06 to +0.24 and -0.36 mV at typical, +0.43 to -0.99 mV at slow and
    -0.24 to +0.69 mV at fast, against 0.8 to 12.2 mV before.
-   With the step gone, the transfer bench at slow, 1.08 V (nominal, threshold shifts on) gives
-   31.0 and 32.6 ns at the rising zero crossing and 31.1 and 31.5 ns at the falling one, at -40 and
-   85 C, so the sign-off configuration keeps the rising crossing, the worse at 85 C.
 
-Late flag at the forced stop
-   A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
-   for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
-
-Step at phi2's fall
-   vout stepped by +6 to +16 mV when phi2 fell, nearly in proportion to vout. S8 opens after S7 has
-   isolated Cs2's other plate, so S8's channel charge can only go to vout. S8 is now a quarter of its
-   former area (1 um and 2 um at 0.25 um, the same W/L), with half-size dummies on vout driven by the
-   opposite phase, and a 1 um PMOS dummy on vx driven by phi2 takes back the charge of S4 and S7.
-   The step bench now gives a hold step of 0.26 mV at typical, 0.91 mV at slow and 0.59 mV at
+   Before the threshold shifts were added, the step bench gave a hold step of 0.26 mV at typical, 0.91 mV at slow and 0.59 mV at
    fast, with gain 0.982 to 0.988 and cutoff 288.8 to 290.3 kHz. The bench takes the step over the
    cycles of its own run only, where vout spans about +/-100 mV. Short runs held at +/-200 mV and
    then stepped across the full 400 mV give, over every cycle that is not late:
@@ -112,6 +100,14 @@ Step at phi2's fall
 
    A 400 mV input step leaves 1 to 9 late cycles in a row, and those show up to 1.3 mV at slow and
    1.6 mV at fast, but their output is not valid anyway.
+
+   With the step gone, the transfer bench at slow, 1.08 V (nominal, threshold shifts on) gives
+   31.0 and 32.6 ns at the rising zero crossing and 31.1 and 31.5 ns at the falling one, at -40 and
+   85 C, so the sign-off configuration keeps the rising crossing, the worse at 85 C.
+
+Late flag at the forced stop
+   A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
+   for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
 
 Power-up
    The power-up bench ramps vdd and iref from zero over 1 us at slow, with the clocks running and
