@@ -1,7 +1,7 @@
-cbsc_sources: headroom, switching charge and vbn
+cbsc_sources: headroom, switching charge, vbn and the threshold shifts
 * Each source is steered on alone while vout is swept. The control's edge
-* order is then played with vout held at 0.4, 0.6 and 0.8 V, and last a
-* comparator tail is switched on vbn.
+* order is then played with vout held at 0.4, 0.6 and 0.8 V, then a
+* comparator tail is switched on vbn, and last vth is read with each E high.
 
 .param tedge=200p
 
@@ -40,7 +40,11 @@ Vcommon common 0 0.45
 Xtail tail vbn 0 0 sg13_lv_nmos w=100u l=1u ng=20
 Xtailswitch common en tail 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
-Xdut vdd 0 iref vcm e1u e2u e1d e2d s vout vbn cbsc_sources
+* THRESHOLD RESISTOR
+* A copy of the comparator's rppd from inn (vdd) to vth carries the shift currents.
+Xthreshold vdd vth 0 rppd w=1u l=7.5u m=1 b=0
+
+Xdut vdd 0 iref vcm e1u e2u e1d e2d s vout vbn vth cbsc_sources
 
 .control
 set wr_singlescale
@@ -104,5 +108,35 @@ wrdata sources_charge_800.txt iout v(e1u) v(e2u) v(e1d) v(e2d) v(s)
 alter vout dc = 0.6
 tran 50p 800n 0 100p
 wrdata sources_vbn.txt v(vbn) v(en)
+
+* THRESHOLD SHIFTS
+* vth below vdd in mV, with no E high and then with each E high alone
+op
+let vth_idle_mv = 1000 * (v(vdd) - v(vth))
+print vth_idle_mv
+
+alter ve1u dc = $high
+op
+let vth_e1u_mv = 1000 * (v(vdd) - v(vth))
+print vth_e1u_mv
+alter ve1u dc = $low
+
+alter ve1d dc = $high
+op
+let vth_e1d_mv = 1000 * (v(vdd) - v(vth))
+print vth_e1d_mv
+alter ve1d dc = $low
+
+alter ve2u dc = $high
+op
+let vth_e2u_mv = 1000 * (v(vdd) - v(vth))
+print vth_e2u_mv
+alter ve2u dc = $low
+
+alter ve2d dc = $high
+op
+let vth_e2d_mv = 1000 * (v(vdd) - v(vth))
+print vth_e2d_mv
+alter ve2d dc = $low
 .endc
 .end

@@ -145,6 +145,31 @@ Charge injection of the steering switches
    0.51 fC. A fine NMOS cascode of 0.25 um broke the headroom (0.66 V), and a longer NMOS dump switch
    made the charge worse, so both were reverted.
 
+   With the internal wire estimates of the sources removed, the handover reads 0.27, 0.26 and
+   0.42 fC at typical, slow and fast (1.08 V, -40 C). Put back, the 40 estimates of 1 fF give
+   0.51 fC at fast again, so the drop comes from the load and not from the circuit. At ff, 1.32 V
+   and 85 C the handover is 0.62 fC. There the coarse-down handover is positive at every level
+   (0.62 to 0.15 fC) and the coarse-up one negative (-0.06 to -0.51 fC), so both dummies
+   over-compensate there. Narrower dummies shift each set by a constant (DUMD1 0.45 to 0.4 um moves the
+   down set by -0.09 fC, DUMU1 0.6 to 0.5 um the up set by +0.14 fC), which leaves the spread of
+   about 0.45 fC over vout. With DUMD1 at 0.3 um and DUMU1 at 0.45 um the sources bench reads
+   0.28 fC at fast, 1.08 V, -40 C and 0.34 fC at ff, 1.32 V, 85 C. These sizes are not adopted yet,
+   because the filter benches have not been run with them.
+
 Ratio drift at fast and 85 C
-   At ff, 1.32 V and 85 C the reference cascodes run in triode and the ratios come out 7 to 9% high.
-   This is inside the 10% window but with little margin, and is not fixed yet.
+   At ff, 1.32 V and 85 C the ratios come out 6 to 9% high (up coarse 8.8%, up fine 8.7%, down
+   coarse 7.3%, down fine 5.9%). The reference's own gate voltage is the cause. There the
+   diode-connected MREF needs only 0.13 V of gate, so the iref node sits 17 mV above ref_m and
+   CREF runs in triode. MREF is left with 112 mV of drain, while every copy's mirror device sits at
+   the 178 mV that its saturated cascode sets, and the copies gain from DIBL and from the weak
+   inversion drain term. The vcasn diode was sized to put the drains near 60 mV at -40 C, and here
+   they sit at 178 mV while the mirror's gate voltage has fallen. This is inside the 10% window but with little
+   margin, and is not fixed yet.
+
+Threshold-shift sinks
+   The four sinks on vth are switched between vth and vdd. A first version mixed PMOS and NMOS
+   switches, and the cascode node swung at every switch, which put 2.5 fC on vth and stopped down
+   transfers early. Both sides are now NMOS. With no E high, SD1 and SD2 sink 1 uA from vth. The sources bench reads vth
+   2.09, 2.29 and 1.89 mV below vdd at typical, slow and fast (1.08 V, -40 C), and 2.08 mV at ff,
+   1.32 V and 85 C. The coarse shifts are +/-1.87, 2.05 and 1.70 mV and the fine shifts +/-0.21,
+   0.24 and 0.19 mV.

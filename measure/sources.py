@@ -26,6 +26,9 @@ PINS = ("v(e1u)", "v(e2u)", "v(e1d)", "v(e2d)", "v(s)")
 # VBN
 MIN_TAIL_CYCLES = 3
 
+# THRESHOLD SHIFTS
+STATES = ("e1u", "e1d", "e2u", "e2d")  # each compared with idle
+
 
 def headroom(table):
     """(low, high, currents at CENTRE) of the vout window in which every source holds its design value."""
@@ -135,6 +138,11 @@ def vbn_kick(table, path="table"):
     return settled, float(np.max(np.abs(vbn[after] - settled)))
 
 
+def shifts(drops):
+    """{state: mV} by which each E moves vth from its idle level, positive when vth falls."""
+    return {state: drops[f"vth_{state}_mv"] - drops["vth_idle_mv"] for state in STATES}
+
+
 def measure(folder):
     deck = folder / "run.sp"
     if not deck.is_file():
@@ -168,6 +176,10 @@ def measure(folder):
     settled, kick = vbn_kick(waves.read_table(path, ["v(vbn)", "v(en)"], start=deck), path.name)
     figures["vbn_v"] = settled
     figures["vbn_kick_mv"] = kick * 1e3
+
+    names = [f"vth_{state}_mv" for state in ("idle", *STATES)]
+    for state, shift in shifts(waves.logged_values(folder / "run.log", names)).items():
+        figures[f"shift_{state}_mv"] = shift
     return figures
 
 

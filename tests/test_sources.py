@@ -26,6 +26,7 @@ def run_folder(tmp_path, charge_set="worst_up_low", headroom="fine_limits"):
     for level in sources.LEVELS:
         shutil.copy(CASES / f"sources_charge_{charge_set}_{level}.txt", tmp_path / f"sources_charge_{level}.txt")
     shutil.copy(CASES / "sources_vbn.txt", tmp_path / "sources_vbn.txt")
+    shutil.copy(CASES / "sources_run.log", tmp_path / "run.log")
     return tmp_path
 
 
@@ -102,6 +103,45 @@ def test_vbn_kick(tmp_path):
     figures = sources.measure(run_folder(tmp_path))
     assert figures["vbn_v"] == pytest.approx(cases.VBN, abs=1e-6)
     assert figures["vbn_kick_mv"] == pytest.approx(cases.KICK * 1e3, abs=0.05)
+
+
+# THRESHOLD SHIFTS
+
+def test_shifts_from_idle_keep_their_sign(tmp_path):
+    figures = sources.measure(run_folder(tmp_path))
+    assert figures["shift_e1u_mv"] == pytest.approx(1.9, abs=1e-9)
+    assert figures["shift_e1d_mv"] == pytest.approx(-1.8, abs=1e-9)
+    assert figures["shift_e2u_mv"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["shift_e2d_mv"] == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_swapped_states_swap_the_shifts(tmp_path):
+    folder = run_folder(tmp_path)
+    drops = dict(cases.VTH_DROPS, e1u=cases.VTH_DROPS["e1d"], e1d=cases.VTH_DROPS["e1u"])
+    (folder / "run.log").write_text(cases.run_log(drops))
+    figures = sources.measure(folder)
+    assert figures["shift_e1u_mv"] == pytest.approx(-1.8, abs=1e-9)
+    assert figures["shift_e1d_mv"] == pytest.approx(1.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("vth_e2d_mv", "vth_e2x_mv"), "vth_e2d_mv printed 0 times"),
+    (lambda text: text + "vth_idle_mv = 2.0\n", "vth_idle_mv printed 2 times"),
+    (lambda text: text.replace("vth_e1u_mv = 3.9", "vth_e1u_mv = x3.9"), "not a number"),
+])
+def test_bad_log_fails(tmp_path, damage, message):
+    folder = run_folder(tmp_path)
+    log = folder / "run.log"
+    log.write_text(damage(log.read_text()))
+    with pytest.raises(MeasureError, match=message):
+        sources.measure(folder)
+
+
+def test_missing_log_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").unlink()
+    with pytest.raises(MeasureError, match="run.log: missing"):
+        sources.measure(folder)
 
 
 # BAD INPUT

@@ -146,6 +146,18 @@ def vbn_table():
     return ["time", "v(vbn)", "v(en)"], np.column_stack([time, vbn, enable])
 
 
+# THRESHOLD SHIFTS
+# vth below vdd in mV for each state, as the deck prints it among other log lines
+VTH_DROPS = {"idle": 2.0, "e1u": 3.9, "e1d": 0.2, "e2u": 2.3, "e2d": 1.8}
+
+
+def run_log(drops):
+    lines = ["Circuit: cbsc_sources: headroom, switching charge, vbn and the threshold shifts", ""]
+    for state, drop in drops.items():
+        lines += ["No. of Data Rows : 1", f"vth_{state}_mv = {drop:.10e}", ""]
+    return "\n".join(lines) + "\n"
+
+
 def write(path, header, data):
     lines = [" ".join(f"{name:>16}" for name in header)]
     lines += [" ".join(f"{value:16.9e}" for value in row) for row in data]
@@ -161,6 +173,7 @@ def main():
             header, data, _ = charge_table(glitches)
             write(HERE / f"sources_charge_{name}_{level}.txt", header, data)
     write(HERE / "sources_vbn.txt", *vbn_table())
+    (HERE / "sources_run.log").write_text(run_log(VTH_DROPS))
 
 
 if __name__ == "__main__":
