@@ -171,7 +171,7 @@ C {lab_pin.sym} 1460 80 0 1 {name=l43 lab=vss}
 C {lab_wire.sym} 1020 290 0 1 {name=l44 lab=down1_m}
 C {lab_wire.sym} 1190 140 0 1 {name=l45 lab=down1_c}
 C {lab_wire.sym} 1360 80 0 1 {name=l46 lab=down1_off}
-T {As wide as SOUTD1; at 0.45u it over-compensated
+T {As wide as SOUTD1. At 0.45u it over-compensated
 the handover at ff, 1.32 V and 85 C} 1380 170 0 0 0.2 0.2 {}
 N 1720 -480 1720 -390 {lab=vdd}
 N 1720 -330 1720 -250 {lab=up2_m}
