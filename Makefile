@@ -17,9 +17,10 @@ all: netlist
 netlist: $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
-build/cells/%.spice: cells/%.sch
+# The leaves' own symbols sit beside their schematics in cells/.
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(@D) build/xschem-home/.xschem
-	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(CURDIR)/build/xschem-home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 

@@ -65,6 +65,30 @@ Control latency
    pulls S down directly, with the fine latch set behind it, and E2u and E2d come from a NAND of
    the coarse latch. The control now takes 0.8 ns and 0.5 ns.
 
+Control from standard cells
+   The control is now drawn with the kit's standard cells for every plain gate, and with two own
+   leaves where a gate does a special job: cbsc_replica (the RC with its long-channel receiver) and
+   cbsc_finegate (the fine-end complex gate). It has 164 transistors instead of 188. The replica is
+   driven by phi2 itself instead of the phi2 buffer, and the coarse crossing gate no longer waits for
+   onb at an up crossing, where the comparator holds both outputs high for one inverter delay.
+
+   A control-only bench with the comparator outputs driven by sources (four cycles: up, down, an up
+   transfer left unfinished, down) gave these delays in ns, old and new, each from the middle of the
+   input edge:
+
+   ====================================  ===========  ===========  ===========
+   Delay                                 typical      slow         fast
+   ====================================  ===========  ===========  ===========
+   phi2 rise to E1 (direction stored)    3.77 / 3.50  5.43 / 4.93  2.85 / 2.72
+   outp to E1u fall (coarse end, up)     0.42 / 0.23  0.62 / 0.34  0.31 / 0.16
+   outn to E1d fall (coarse end, down)   0.33 / 0.22  0.53 / 0.34  0.23 / 0.16
+   outn to S fall (fine end, up)         0.26 / 0.24  0.41 / 0.36  0.19 / 0.18
+   outp to S fall (fine end, down)       0.28 / 0.21  0.44 / 0.34  0.21 / 0.16
+   ====================================  ===========  ===========  ===========
+
+   The other edges (E2, en1, en23, late, S at phi2's rise and fall) moved by at most 0.51 ns, every
+   one earlier except the rise of E2u (up to 14 ps later). No edge was added or lost.
+
 Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.

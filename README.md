@@ -70,13 +70,17 @@ Rows not met and parts not built stand in signoff/pending with their reasons.
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaves: cbsc_network, cbsc_comparator, cbsc_control, cbsc_sources |
+| cells/ | xschem leaves: cbsc_network, cbsc_comparator, cbsc_control, cbsc_sources, and the control's own gates cbsc_replica and cbsc_finegate |
 | netlist/ | hand SPICE levels: cbsc_core.spice (comparator, control, sources) and cbsc_lpf.spice (the IP) |
 | bench/ | ngspice decks, one for each row of the specification that is built |
 | measure/ | Python measurements run after the decks, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
 | tools/ | the schematic placement tool that first wrote the leaves from their SPICE cut |
+
+The control is drawn with the kit's standard-cell symbols (sg13g2_stdcells) for every gate with no
+special job. Their transistor netlists come from the kit's sg13g2_stdcell SPICE library, which the
+sign-off configuration includes in every simulation.
 
 ## Running it
 
