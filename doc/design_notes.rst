@@ -74,6 +74,44 @@ Control latency
    pulls S down directly, with the fine latch set behind it, and E2u and E2d come from a NAND of
    the coarse latch. The control now takes 0.8 ns and 0.5 ns.
 
+   Corner  Held at +/-200 mV     Step bench and 400 mV steps
+   ======= ===================== ===========================
+   typical -0.45 to +0.06 mV     -0.45 to +0.21 mV
+   slow    -0.43 to +0.25 mV     -0.91 to +0.25 mV
+   fast    -0.34 to +0.37 mV     -0.34 to +0.60 mV
+   ======= ===================== ===========================
+
+   A 400 mV input step leaves 1 to 9 late cycles in a row, and those show up to 1.3 mV at slow and
+   1.6 mV at fast, but their output is not valid anyway.
+
+   With the step gone, the transfer bench at slow, 1.08 V (nominal, threshold shifts on) gives
+   31.0 and 32.6 ns at the rising zero crossing and 31.1 and 31.5 ns at the falling one, at -40 and
+   85 C, so the sign-off configuration keeps the rising crossing, the worse at 85 C.
+=======
+Control from standard cells
+   The control is now drawn with the kit's standard cells for every plain gate, and with two own
+   leaves where a gate does a special job: cbsc_replica (the RC with its long-channel receiver) and
+   cbsc_finegate (the fine-end complex gate). It has 164 transistors instead of 188. The replica is
+   driven by phi2 itself instead of the phi2 buffer, and the coarse crossing gate no longer waits for
+   onb at an up crossing, where the comparator holds both outputs high for one inverter delay.
+
+   A control-only bench with the comparator outputs driven by sources (four cycles: up, down, an up
+   transfer left unfinished, down) gave these delays in ns, old and new, each from the middle of the
+   input edge:
+
+   ====================================  ===========  ===========  ===========
+   Delay                                 typical      slow         fast
+   ====================================  ===========  ===========  ===========
+   phi2 rise to E1 (direction stored)    3.77 / 3.50  5.43 / 4.93  2.85 / 2.72
+   outp to E1u fall (coarse end, up)     0.42 / 0.23  0.62 / 0.34  0.31 / 0.16
+   outn to E1d fall (coarse end, down)   0.33 / 0.22  0.53 / 0.34  0.23 / 0.16
+   outn to S fall (fine end, up)         0.26 / 0.24  0.41 / 0.36  0.19 / 0.18
+   outp to S fall (fine end, down)       0.28 / 0.21  0.44 / 0.34  0.21 / 0.16
+   ====================================  ===========  ===========  ===========
+
+   The other edges (E2, en1, en23, late, S at phi2's rise and fall) moved by at most 0.51 ns, every
+   one earlier except the rise of E2u (up to 14 ps later). No edge was added or lost.
+
 Held-output step at phi2's fall
    vout stepped by +6 to +12 mV at typical and up to +16 mV at fast when phi2 fell, nearly in
    proportion to vout, and kept the step into the next phi2, so falling transfers ran longer than
@@ -90,21 +128,7 @@ Held-output step at phi2's fall
    cycles of its own run only, where vout spans about +/-100 mV. Short runs held at +/-200 mV and
    then stepped across the full 400 mV give, over every cycle that is not late:
 
-   ======= ===================== ===========================
-   Corner  Held at +/-200 mV     Step bench and 400 mV steps
-   ======= ===================== ===========================
-   typical -0.45 to +0.06 mV     -0.45 to +0.21 mV
-   slow    -0.43 to +0.25 mV     -0.91 to +0.25 mV
-   fast    -0.34 to +0.37 mV     -0.34 to +0.60 mV
-   ======= ===================== ===========================
-
-   A 400 mV input step leaves 1 to 9 late cycles in a row, and those show up to 1.3 mV at slow and
-   1.6 mV at fast, but their output is not valid anyway.
-
-   With the step gone, the transfer bench at slow, 1.08 V (nominal, threshold shifts on) gives
-   31.0 and 32.6 ns at the rising zero crossing and 31.1 and 31.5 ns at the falling one, at -40 and
-   85 C, so the sign-off configuration keeps the rising crossing, the worse at 85 C.
-
+   ======= ===================== ====================
 Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
