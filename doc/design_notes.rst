@@ -74,20 +74,6 @@ Control latency
    pulls S down directly, with the fine latch set behind it, and E2u and E2d come from a NAND of
    the coarse latch. The control now takes 0.8 ns and 0.5 ns.
 
-   Corner  Held at +/-200 mV     Step bench and 400 mV steps
-   ======= ===================== ===========================
-   typical -0.45 to +0.06 mV     -0.45 to +0.21 mV
-   slow    -0.43 to +0.25 mV     -0.91 to +0.25 mV
-   fast    -0.34 to +0.37 mV     -0.34 to +0.60 mV
-   ======= ===================== ===========================
-
-   A 400 mV input step leaves 1 to 9 late cycles in a row, and those show up to 1.3 mV at slow and
-   1.6 mV at fast, but their output is not valid anyway.
-
-   With the step gone, the transfer bench at slow, 1.08 V (nominal, threshold shifts on) gives
-   31.0 and 32.6 ns at the rising zero crossing and 31.1 and 31.5 ns at the falling one, at -40 and
-   85 C, so the sign-off configuration keeps the rising crossing, the worse at 85 C.
-=======
 Control from standard cells
    The control is now drawn with the kit's standard cells for every plain gate, and with two own
    leaves where a gate does a special job: cbsc_replica (the RC with its long-channel receiver) and
@@ -128,7 +114,21 @@ Held-output step at phi2's fall
    cycles of its own run only, where vout spans about +/-100 mV. Short runs held at +/-200 mV and
    then stepped across the full 400 mV give, over every cycle that is not late:
 
-   ======= ===================== ====================
+   ======= ===================== ===========================
+   Corner  Held at +/-200 mV     Step bench and 400 mV steps
+   ======= ===================== ===========================
+   typical -0.45 to +0.06 mV     -0.45 to +0.21 mV
+   slow    -0.43 to +0.25 mV     -0.91 to +0.25 mV
+   fast    -0.34 to +0.37 mV     -0.34 to +0.60 mV
+   ======= ===================== ===========================
+
+   A 400 mV input step leaves 1 to 9 late cycles in a row, and those show up to 1.3 mV at slow and
+   1.6 mV at fast, but their output is not valid anyway.
+
+   With the step gone, the transfer bench at slow, 1.08 V (nominal, threshold shifts on) gives
+   31.0 and 32.6 ns at the rising zero crossing and 31.1 and 31.5 ns at the falling one, at -40 and
+   85 C, so the sign-off configuration keeps the rising crossing, the worse at 85 C.
+
 Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
