@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist venv test scripts signoff step montecarlo lock clean
+.PHONY: all netlist venv test scripts signoff step montecarlo crossings lock clean
 
 all: netlist
 
@@ -48,6 +48,11 @@ montecarlo: netlist venv
 	$(MONTECARLO)
 	$(PYTHON) -m measure.yields build/montecarlo/spec/values.csv signoff/cbsc_lpf.limits.toml signoff/cbsc_lpf.toml \
 	  --command "make montecarlo ($(MONTECARLO))" > doc/montecarlo.txt
+
+# each block's shortest bench at the crossings of the ranges; not part of CI
+crossings: netlist venv
+	signoff sim signoff/crossings.toml comparator sources overshoot --corner fast_low,slow_bcs,fast_wcs \
+	  --samples 0 -j $(JOBS) --out build/crossings
 
 lock:
 	signoff lock

@@ -63,8 +63,19 @@ Rows not met and parts not built stand in signoff/pending with their reasons.
 | vcm | input | 0.6 V common-mode reference, also the sources' dump node |
 | iref | input | 2 uA bias current, sunk by the IP |
 | phi1, phi2 | input | 10 MHz non-overlapping clocks, 47 ns wide with 3 ns gaps |
-| vout | output | held output, valid from phi2's fall to the next phi2 rise (sample it at the end of phi2) |
+| vout | output | held output, valid from S's fall inside phi2 to the next phi2 rise (sample it at the end of phi2) |
 | late | output | high when the last transfer had not finished at phi2's fall, valid while phi2 is low |
+
+A deck that instantiates the IP (here as xip, with its output on net out and vdd and vcm as
+parameters) needs an initial state for the virtual ground and the output. Without it ngspice finds
+no operating point at slow, whether phi1 starts high or low. Every bench here also gives the fine
+latch, the one latch that phi1 does not clear, a state for the operating point:
+
+    .ic v(xip.vx)={vdd} v(out)={vcm}
+    .nodeset v(xip.xcore.xcontrol.ff)=0 v(xip.xcore.xcontrol.ffb)={vdd}
+
+The IP itself powers up from zero supply with no initial state (power-up bench); the lines are
+needed only for a simulation that starts at full supply.
 
 ## Layout of the repository
 
