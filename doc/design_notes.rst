@@ -89,6 +89,19 @@ Control from standard cells
    The other edges (E2, en1, en23, late, S at phi2's rise and fall) moved by at most 0.51 ns, every
    one earlier except the rise of E2u (up to 14 ps later). No edge was added or lost.
 
+Simulation cost of the drawn control
+   The step bench at typical with the 0.1 ns step limit was run with the old and the drawn control
+   side by side on the same machine. Per cycle, the drawn control takes 1,322 time points, 4,575
+   Newton iterations and 14.2 CPU seconds, against 1,362, 4,760 and 17.1 s. Gain and cutoff agree
+   to 0.0002 and 0.01 kHz.
+
+   With the step limit at 0.5 ns, the drawn control ran the step bench through at typical and slow
+   (630 time points and 8.4 CPU seconds a cycle at typical, gain and cutoff within 0.05% of the 0.1 ns
+   run) but stopped at fast with "timestep too small" at vcm, 24.8 ns into a phi2, as outp fell at
+   the end of the fine phase. The old control stopped at typical, 2.9 ns into a phi2, just after the
+   comparator had flipped on the phi2 step of vx and before the direction was stored. The benches
+   keep the 0.1 ns limit until the fast corner runs through.
+
 Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
