@@ -185,6 +185,28 @@ Transfer time
       bench at slow, 1.08 V, the worst transfer ends 31.0 ns (-40 C) and 32.6 ns (85 C) after phi2
       rises, against 46.8 and 47.2 ns before.
 
+Crossings of the ranges
+   The specification's ranges allow corners that the sign-off corners do not take: fast and hot at
+   the low supply, and passives against transistors. ``make crossings`` runs the comparator, sources
+   and overshoot benches once at each (signoff/crossings.toml); slow and cold (ss, 1.08 V, -40 C) is
+   the slow corner of every sign-off run. The sources bench holds its row's 1.08 V and -40 C at
+   every corner. Figures from the run of 2026-12-24, schematic:
+
+   ============================= =========== ============ ========= ===========
+   Crossing                      Comparator  Coarse-end   Source    Handover
+                                 delay       overshoot    headroom  charge
+   ============================= =========== ============ ========= ===========
+   ff, 1.08 V, 85 C, bcs         2.39 ns     1.16 ns      0.945 V   0.28 fC
+   ss, 1.08 V, -40 C, bcs        2.05 ns     1.41 ns      0.942 V   0.45 fC
+   ff, 1.32 V, 85 C, wcs         2.40 ns     0.68 ns      0.945 V   0.28 fC
+   ============================= =========== ============ ========= ===========
+
+   Every block works at each crossing and every row that its bench carries is met, so no crossing
+   needed a row of its own. The comparator's slowest decision at the fast crossings is the fine one
+   downwards (2.39 and 2.40 ns, against 2.05 ns at slow with bcs passives). Its cause was not
+   looked into, since the delay row holds at slow only and the overshoot, which the delay shortens
+   the margin of, stays at 0.68 ns or more.
+
 Comparator
 ----------
 
