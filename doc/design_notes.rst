@@ -204,8 +204,7 @@ Crossings of the ranges
    Every block works at each crossing and every row that its bench carries is met, so no crossing
    needed a row of its own. The comparator's slowest decision at the fast crossings is the fine one
    downwards (2.39 and 2.40 ns, against 2.05 ns at slow with bcs passives). Its cause was not
-   looked into, since the delay row holds at slow only and the overshoot, which the delay shortens
-   the margin of, stays at 0.68 ns or more.
+   looked into, since the delay row holds at slow only.
 
 Comparator
 ----------
