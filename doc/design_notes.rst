@@ -185,6 +185,23 @@ Transfer time
       bench at slow, 1.08 V, the worst transfer ends 31.0 ns (-40 C) and 32.6 ns (85 C) after phi2
       rises, against 46.8 and 47.2 ns before.
 
+      With the sources, control and network of this version, the transfer bench at slow with two
+      mismatch samples gives 29.1 and 33.1 ns at -40 C and 29.5 and 30.8 ns at 85 C (signoff sim of
+      2026-12-24, schematic), every transfer finished. The worst cycle is the last (cycle 30) in
+      each run. Its phases, from phi2's rise:
+
+      ========== ========= ========== ========== ========= ==========
+      Run        Direction Coarse end Fine phase S falling Overshoot
+      ========== ========= ========== ========== ========= ==========
+      -40 C, 1   4.8 ns    18.2 ns    14.9 ns    33.1 ns   1.89 ns
+      85 C, 2    4.9 ns    19.5 ns    11.3 ns    30.8 ns   1.52 ns
+      ========== ========= ========== ========== ========= ==========
+
+      The margin is 6.9 ns, over the 4 ns asked of the schematic, so the coarse decision stays on the
+      comparator's last stage and the direction delay is left as it is. The two samples at -40 C
+      differ by 4.8 ns in their fine phase, so the spread over ten samples is left to the sign-off
+      run and to ``make montecarlo``.
+
 Crossings of the ranges
    The specification's ranges allow corners that the sign-off corners do not take: fast and hot at
    the low supply, and passives against transistors. ``make crossings`` runs the comparator, sources
