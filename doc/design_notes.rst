@@ -156,8 +156,8 @@ Power-up
    within 20 mV of the input 17 cycles after vdd reaches 90% (within 10 mV after 20).
 
 Transfer time
-   The transfer-time row is not met. The two attempts below were judged on the transfer bench at slow
-   with two mismatch samples at -40 and 85 C:
+   The first two attempts below missed the transfer-time row and the third meets it. Each was judged
+   first on the transfer bench at slow with two mismatch samples at -40 and 85 C:
 
    1. First cut (control 1.05 and 1.17 ns, replica 5.2 ns): 6 to 8 of 30 transfers unfinished at
       phi2's fall, figure 100 ns.
