@@ -86,12 +86,67 @@ Second review
      - transfer at slow with mismatch (worst_ns 45.6 to 100 ns, unfinished 0 to 5 of 30)
    * - Approaching a level from one side only can miss the dead band.
      - high
-     - Each DC run starts 30 mV below or above the ideal output and runs 32 periods. The
-       measurement refuses a level that was not approached from both sides by at least 10 mV.
+     - Each DC run starts 20 mV below or above the ideal output and runs 12 periods, fitted with
+       the known pole. The measurement refuses a level that was not approached from both sides by
+       at least 10 mV.
      - dc (error_mv 1.66 mV)
    * - Miscount and model time-constant errors have only a maximum, so a large negative error
        passes.
      - medium
-     - miscount_nominal, miscount_short and tau_error_pct are to be printed as magnitudes, with
-       script tests on errors of both signs.
+     - miscount_nominal, miscount_short and tau_error_pct are printed signed and bounded on both
+       sides, with script tests on errors of both signs.
      - not built yet: on the pending list with the test-mode and model benches
+
+Third review
+------------
+
+The third review read the revised plan with the first circuit's figures. Its figures below come
+from single ``signoff sim`` runs of 2026-12-24 on this version, from the schematic, unless a later
+sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run, first figure
+   * - A threshold shift made as a current into a first-stage load is I/gm1, and gm1 falls from
+       -40 to 85 C, so a shift sized at slow makes the coarse phase undershoot at fast and 85 C.
+       The transfer bench counts such a transfer as finished, since the fine ramp alone moves vx
+       far enough.
+     - high
+     - Shifts made as a steered current times an rppd resistor at the comparator's vth input, so
+       they do not depend on gm1. A row of our own prints the coarse-end overshoot.
+     - overshoot, rows coarse_overshoot (every corner) and coarse_overshoot_mismatch (slow and
+       fast at -40 and 85 C, two samples): 0.78 ns at fast and -40 C, 0.77 ns in the worse sample,
+       0.68 ns at ff, 1.32 V, 85 C with wcs passives (make crossings), against 0.3 ns
+   * - The timing table closed with 2.2 ns of margin and a fine-phase error of about 0.7 mV.
+     - high
+     - A second shift against the fine ramp (0.1 uA, about 0.2 mV) stops the fine phase early.
+     - transfer at slow with two mismatch samples: 29.1 and 33.1 ns at -40 C, 29.5 and 30.8 ns at
+       85 C; dc with the extracted core is not run yet (the core is not drawn)
+   * - vout steps by +6 to +16 mV at phi2's fall and keeps the step into the next phi2, so falling
+       transfers take longer, and the transfer bench ran only the rising crossing.
+     - high
+     - S8 at 0.25 um with half-size dummies on vout and a dummy on vx. The 0.5 pF load stays a
+       permanent capacitor. Both crossings were run once and CI keeps the worse.
+     - step, row hold_step: 0.66 mV at slow; dc, row hold_step_dc; transfer at the falling
+       crossing (scratch runs, nominal): 31.1 and 31.5 ns against 31.0 and 32.6 ns rising
+   * - Leaves drawn apart leave the nets between them unwired, and the core never gets DRC or LVS.
+       A side-by-side input pair passes LVS, so it cannot be the layout fault.
+     - medium
+     - The core drawn as one cell with its own analog configuration; the layout fault a missing
+       via; the centroid checked by the project's rule script.
+     - the comparator leaf is drawn (DRC clean, LVS match); the core, its configuration and the
+       layout fault are not built yet (pending list); the rule script's drawn cases in
+       tests/test_rules.py
+   * - Filter transients of a whole run come to about 147 CPU-minutes before layout and faults,
+       and a dc corner takes 30 minutes.
+     - medium
+     - Cause of the timestep failures first; dc runs fitted with the known pole over 12 periods;
+       the control from standard cells.
+     - timestep cause not found (design notes), so the 0.1 ns limit stays; the control takes 17%
+       less CPU a cycle; whole-run figures on the pending list as ci_time
+
