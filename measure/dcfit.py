@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 from measure import waves
@@ -14,6 +16,8 @@ HOLD_FROM = 2  # first period of each run in the held-output figure
 SAME_LEVEL = 5e-3  # V
 APPROACH = 10e-3  # V
 FIT_NOISE = 0.5e-3  # V, ten times the worst pole-fit residual at typical
+CLEAN_FIT = 0.1e-3  # V, twice the worst pole-fit residual at typical
+FEWEST_FIT = 5  # samples a pole fit needs after a transfer that left the pole's path
 
 
 def fit_settling(samples):
@@ -43,13 +47,28 @@ def read_run(folder, number):
     # POLE FIT
     # The first transfer starts from the initial condition, not from a held
     # sample, and lands up to 0.9 mV off the pole's path at typical, so it is
-    # left out of the fit.
+    # left out of the fit. A later transfer can land off the path as well (at
+    # slow and fast, 1.2 mV near the level's own output with the threshold
+    # shifts), and the output settles on with the pole from there. The fit
+    # starts at the first sample after which the pole fits cleanly, with at
+    # least FEWEST_FIT samples left, so the jump shows in the settled value.
+    # Where no tail fits cleanly, the whole run must fit within FIT_NOISE.
     fitted = samples[FIT_FROM:]
-    settled, initial, residuals = fit_settling(fitted)
-    worst = float(np.max(np.abs(residuals)))
+    starts = range(len(fitted) - FEWEST_FIT + 1)
+    fits = [fit_settling(fitted[first:]) for first in starts]
+    worsts = [float(np.max(np.abs(fit[2]))) for fit in fits]
+    clean = [first for first in starts if worsts[first] <= CLEAN_FIT]
+    first = clean[0] if clean else 0
+    settled, initial, residuals = fits[first]
+    worst = worsts[first]
     if worst > FIT_NOISE:
         raise MeasureError(f"{path.name}: the pole fit leaves {worst * 1e3:.3g} mV, "
-                           f"more than the {FIT_NOISE * 1e3:.3g} mV of settling noise")
+                           f"more than the {FIT_NOISE * 1e3:.3g} mV of settling noise, "
+                           f"and no tail of {FEWEST_FIT} samples or more fits within {CLEAN_FIT * 1e3:.3g} mV")
+    if first:
+        print(f"{path.name}: the pole fit starts at sample {first + FIT_FROM}, "
+              f"after a transfer off the pole's path", file=sys.stderr)
+    fitted = fitted[first:]
 
     # HELD OUTPUT
     periods = waves.phi2_periods(table, threshold, path.name)[HOLD_FROM:]

@@ -175,18 +175,24 @@ def phi2_periods(table, threshold, path="table"):
 
 
 def hold_steps(table, periods, threshold, lead, late_delay, path="table"):
-    """|vout(next phi2 rise - lead) - vout(phi2 fall - lead)| of each whole period whose late flag is low.
+    """Largest |vout(t) - vout(phi2 fall - lead)| from there to the next phi2 rise - lead, for each whole
+    period whose late flag is low.
 
-    periods are rows of phi2_periods. The late flag is read late_delay after phi2 falls.
+    periods are rows of phi2_periods. The late flag is read late_delay after phi2 falls. The whole
+    window counts, so a step at phi2's fall that a later clock edge takes back still shows.
     """
     time, vout = table["time"], table["vout"]
     late = sample(time, table["late"], periods[:, 1] + late_delay) > threshold
     held = periods[~late]
     if not len(held):
         raise MeasureError(f"{path}: no whole period with its late flag low, so no held output to measure")
-    transferred = sample(time, vout, held[:, 1] - lead)
-    before_next = sample(time, vout, held[:, 2] - lead)
-    return np.abs(before_next - transferred)
+    steps = []
+    for _, fall, end in held:
+        start, stop = fall - lead, end - lead
+        inside = (time > start) & (time < stop)
+        window = np.concatenate([sample(time, vout, [start, stop]), vout[inside]])
+        steps.append(np.max(np.abs(window - window[0])))
+    return np.array(steps)
 
 
 def run(name, measure, argv=None):

@@ -90,13 +90,29 @@ def test_held_output_step(folder, capsys, case):
     ("one_side", "level +100 mV (0.7 V) is not approached from above"),
     ("near", "level +0 mV (0.6 V) is not approached from below"),
     ("four_levels", "expected 5 levels with two runs each"),
-    ("glitch", "dc_3.dat: the pole fit leaves 0.9"),
+    ("late_jump", "no tail of 5 samples or more fits within 0.1 mV"),
     ("short", "dc_0.dat: 10 whole phi2 pulses, 12 are needed"),
     ("garbled", "dc_2.dat: line 41 is not numeric"),
 ])
 def test_unusable_runs(folder, case, message):
     load(folder, case)
     assert message in failure(folder)
+
+
+@pytest.mark.parametrize("case", ["jump", "glitch"])
+def test_fit_after_a_jump(folder, capsys, case):
+    """A transfer 1.2 mV off the pole's path, or one sample 1 mV off it, leaves the run usable.
+
+    The fit starts at the first sample after which the pole fits cleanly: the one the jump lands
+    on, or the one after the glitch. The figures are then those of dc_fit.
+    """
+    load(folder, case)
+    waves.run("dcfit", dcfit.measure, [str(folder)])
+    output = capsys.readouterr()
+    result = {name.strip(): float(value) for name, value in (line.split("=") for line in output.out.splitlines())}
+    assert result["error_mv"] == pytest.approx(1.5, abs=0.01)
+    assert result["gain_fit"] == pytest.approx(0.98, abs=1e-3)
+    assert "dc_3.dat: the pole fit starts at sample" in output.err
 
 
 def test_missing_run(folder):

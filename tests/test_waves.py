@@ -143,3 +143,34 @@ def test_run_fails_with_its_message(capsys):
         waves.run("demo", broken, ["there"])
     assert stop.value.code == "demo: there: no step found"
     assert capsys.readouterr().out == ""
+
+
+# HELD OUTPUT
+
+def held_output(kick_up, kick_down, late_level=0.0):
+    """Two phi2 periods; vout kicks by kick_up at phi2's fall and by kick_down at phi1's fall."""
+    table = clock([50e-9, 150e-9, 250e-9], end=260e-9)
+    time = np.linspace(0, 260e-9, 2601)
+    table = {"time": time, "phi2": np.interp(time, table["time"], table["phi2"])}
+    vout = np.full_like(time, 0.6)
+    for fall in (97e-9, 197e-9):
+        vout += kick_up * (time > fall + 0.5e-9) + kick_down * (time > fall + 50e-9)
+    table["vout"] = vout
+    table["late"] = np.full_like(time, late_level)
+    return table
+
+
+@pytest.mark.parametrize("up, down, step", [(2e-3, -2.5e-3, 2e-3), (-1e-3, 3e-3, 2e-3), (0.3e-3, 0.0, 0.3e-3)])
+def test_hold_step_is_the_largest_excursion(up, down, step):
+    """A step at phi2's fall that phi1's fall takes back counts in full, in either sign."""
+    table = held_output(up, down)
+    periods = waves.phi2_periods(table, 0.6)
+    steps = waves.hold_steps(table, periods, 0.6, 1e-9, 20e-9)
+    assert len(steps) == 2
+    assert steps == pytest.approx([step, step], abs=1e-9)
+
+
+def test_hold_step_needs_a_period_that_is_not_late():
+    table = held_output(2e-3, -2e-3, late_level=1.2)
+    with pytest.raises(MeasureError, match="no whole period with its late flag low"):
+        waves.hold_steps(table, waves.phi2_periods(table, 0.6), 0.6, 1e-9, 20e-9)

@@ -21,13 +21,14 @@ OFFSET = 3e-3
 LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)
 
 
-def dc_run(path, level, side, shift=0.0, start=None, first=0.0, turn=0.0, dither=0.0, glitch=0.0, kicks=None,
-           late_cycles=(), cycles=CYCLES):
+def dc_run(path, level, side, shift=0.0, start=None, first=0.0, turn=0.0, dither=0.0, glitch=0.0, jump=None,
+           kicks=None, late_cycles=(), cycles=CYCLES):
     """One run at vin = vcm + level, started START under (side -1) or over (+1) the ideal output vcm + level.
 
     The output settles with the pole to vcm + GAIN level + OFFSET + shift.
     first moves the first sample and turn the last one off the exponential,
-    dither adds +/-dither to every sample in turn, glitch moves the seventh. Once phi2 ends
+    dither adds +/-dither to every sample in turn, glitch moves the seventh, and jump = (cycle,
+    volts) moves the output itself at that cycle, after which it settles on from there. Once phi2 ends
     the held output is kicked by 5% of its level and 2 mV, or by kicks[cycle].
     """
     kicks = kicks or {}
@@ -38,6 +39,8 @@ def dc_run(path, level, side, shift=0.0, start=None, first=0.0, turn=0.0, dither
     for cycle in range(cycles):
         begin = cycle * PERIOD
         output = target + POLE * (output - target)
+        if jump is not None and cycle == jump[0]:
+            output += jump[1]
         shown = output + dither * (-1) ** cycle
         if cycle == cycles - 1:
             shown += turn
@@ -121,6 +124,11 @@ def main():
     dc_case("turn_in", changed(runs, {0: {"turn": 0.4e-3}, 1: {"turn": -0.4e-3}}), [0, 1])
 
     dc_case("glitch", changed(runs, {3: {"glitch": 1e-3}}), [3])
+
+    # A transfer that lands 1.2 mV off the pole's path, early enough to leave
+    # five samples after it, and one that leaves three.
+    dc_case("jump", changed(runs, {3: {"jump": (7, -1.2e-3)}}), [3])
+    dc_case("late_jump", changed(runs, {3: {"jump": (9, -1.2e-3)}}), [3])
     dc_case("short", changed(runs, {number: {"cycles": 10} for number in range(10)}))
 
     # Held-output steps of 16 mV are the largest; the ones in the first two
