@@ -185,6 +185,59 @@ Transfer time
       bench at slow, 1.08 V, the worst transfer ends 31.0 ns (-40 C) and 32.6 ns (85 C) after phi2
       rises, against 46.8 and 47.2 ns before.
 
+Gain error
+   The step bench reads a gain of 0.9826 at typical (1.2 V) on this circuit, 1.74% low. We split
+   the error at typical with copies of the bench's deck, each changing one thing against the same
+   run, and with vx saved at the end of every phi2:
+
+   ===============================================  =======  ========
+   Deck                                             Gain     Change
+   ===============================================  =======  ========
+   step bench as it stands                          0.98256
+   step and reversal 20 periods later               0.99028  +0.77%
+   ideal 99.96 fF capacitors for Cs1, Cs2 and Cf    0.98255  -0.001%
+   ideal switches (2 kOhm), no dummies              0.97682  -0.57%
+   threshold shifts off (sinks fed from vdd)        0.98493  +0.24%
+   shifts off, step 20 periods later                0.98600  +0.35%
+   ===============================================  =======  ========
+
+   The charge equation with e taken as vx minus vdd at the end of phi2 fits every period of the
+   late-step run to 0.045 mV rms, with coefficients 7.27 on e[n] and 5.20 on e[n-1] (C_T/Cs2 and
+   (Cf + Cp)/Cs2 for Cp near 20 fF). The settled output therefore sits 2.07 e plus a constant
+   away from the input. Two causes account for 1.70% of the 1.74%, and 0.04% is not explained:
+
+   - The bench's start (0.77%). The deck presets vx to vdd, but vx settles 1.26 mV below vdd, so
+     Cf starts with the wrong charge and vout is still 1.55 mV above its settled level when the
+     step comes two periods later (0.49948 V against 0.49793 V).
+   - The dead band (0.93%). In the settled state before the step every transfer runs coarse down
+     and fine up, and vx ends 1.256 mV below vdd. After the rising step every transfer runs up,
+     and vx ends 2.136 to 2.158 mV below vdd. The asymptote drops by 2.07 times the difference,
+     1.86 mV. Of this, 0.91% is the change of direction and 0.02% the drift of e over the 164 mV
+     of the rise, which bounds the share of the fine sources' output resistance.
+
+   At S's fall vx has run about 0.7 mV past the moved threshold in both directions (the fine ramp
+   of about 0.28 mV/ns over the comparator and control delay), while the fine shift moves the
+   threshold only 0.22 mV each way. S's fall then lifts vx by 0.42 mV after a down transfer and
+   0.49 mV after an up transfer. The dead band is thus about 2 (R2 td_f - V_f), 0.90 mV at typical.
+
+   The other candidates are small:
+
+   - Capacitors. cap_cmim is modelled as a linear capacitor behind 55 mOhm with no bottom-plate
+     part (the kit leaves that to extraction), and the seven units are equal, so the ideal
+     capacitors give the same gain. Junction capacitance on the top plates and on vx only adds to
+     Cp, which scales e and leaves Cs1/Cs2 alone.
+   - Switch charge. With ideal switches the dead band grows to 0.966 mV (0.07% more gain error)
+     and the held-output step reads 0.37 mV. The other 0.50% of that run's change comes from the
+     start, where vout falls 0.57 mV a period just before the step against 0.35 mV in the bench
+     as it stands. This split comes from the run's samples, and no settled run was made for it.
+   - Threshold shifts. Against the late-step run, turning the shifts off costs 0.43%, because the
+     dead band grows to 1.343 mV (vx ends 1.092 mV above vdd in down transfers and 0.250 mV below
+     in up transfers). On the bench as it stands the shifts cost 0.24% instead, because without
+     them vout starts only 0.21 mV from its settled level.
+
+   Neither cause is removed yet. The start can be taken out of the bench by presetting vx at its
+   settled level or by stepping later, and the dead band by a fine shift closer to R2 td_f.
+
 Comparator
 ----------
 
