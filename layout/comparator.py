@@ -21,23 +21,29 @@ PORTS = ["vdd", "vss", "inp", "inn", "vth", "en1", "en23", "vbn", "outp", "outn"
 # DEVICES
 # A row lists from the left a MOS (name, model, w, l, ng, gate, and the nets of its first two
 # stripes, which alternate across the fingers), a resistor (name, w, l, left and right head), a tap,
-# or a jump to an offset from a tail's x.
+# a jump to an offset from a tail's x, or a jump to an x from the row's start.
 
+# Each tail group keeps the x of the stage it feeds, so the rows above need no shift.
 TAIL_ROW = [
     "ptap",
-    ("XT1", "nmos", "28u", "1u", 28, "vbn", ("vss", "t1")),
+    ("XT1", "nmos", "28u", "1u", 4, "vbn", ("vss", "t1")),
     ("XS1", "nmos", "4u", "0.13u", 1, "en1", ("t1", "s1")),
+    42.33,
     "ptap",
-    ("XT2", "nmos", "24u", "1u", 24, "vbn", ("vss", "t2")),
+    ("XT2", "nmos", "24u", "1u", 4, "vbn", ("vss", "t2")),
     ("XS2", "nmos", "4u", "0.13u", 1, "en23", ("t2", "s2")),
+    79.14,
     "ptap",
-    ("XT3", "nmos", "24u", "1u", 24, "vbn", ("vss", "t3")),
+    ("XT3", "nmos", "24u", "1u", 4, "vbn", ("vss", "t3")),
     ("XS3", "nmos", "4u", "0.13u", 1, "en23", ("t3", "s3")),
+    115.95,
     "ptap",
-    ("XTL", "nmos", "24u", "1u", 24, "vbn", ("vss", "tl")),
+    ("XTL", "nmos", "24u", "1u", 4, "vbn", ("vss", "tl")),
     ("XSL", "nmos", "4u", "0.13u", 1, "en23", ("tl", "sl")),
+    152.76,
     "ptap",
-    ("XTC", "nmos", "12u", "1u", 12, "vbn", ("vss", "tc")),
+    ("XTC", "nmos", "12u", "1u", 2, "vbn", ("vss", "tc")),
+    165.0,   # past the output drivers' straps
     ("XSC", "nmos", "4u", "0.13u", 1, "en23", ("tc", "z")),
     "ptap",
 ]
@@ -269,8 +275,11 @@ def place_resistor(cell, device, x, y, side):
 
 def place_row(cell, items, x, y, gate_side, starts, gap=GAP):
     """Place a row left to right from x. Returns its terminals and its top."""
-    terminals, top = [], y
+    terminals, top, start = [], y, x
     for item in items:
+        if isinstance(item, float):
+            x = start + item
+            continue
         if len(item) == 2 and not isinstance(item, str):
             x = starts[item[0]] + item[1]
             continue
