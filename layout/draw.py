@@ -14,6 +14,12 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
 PIN, TEXT = 2, 25   # datatypes of pin shapes and their labels, as in the kit's standard cells
 
@@ -22,6 +28,9 @@ CUTS = [
     ("Cont", "GatPoly", "Metal1", 0.16, 0.07, 0.05),
     ("Via1", "Metal1", "Metal2", 0.19, 0.05, 0.05),
     ("Via2", "Metal2", "Metal3", 0.19, 0.05, 0.05),
+    ("Via3", "Metal3", "Metal4", 0.19, 0.05, 0.05),
+    ("Via4", "Metal4", "Metal5", 0.19, 0.05, 0.05),
+    ("TopVia1", "Metal5", "TopMetal1", 0.42, 0.1, 0.42),
 ]
 
 
@@ -84,3 +93,9 @@ def pin(cell, name, x, y, text, half=0.1):
     """A pin square and its label at (x, y), on a port's drawn metal."""
     cell.shapes(layer(cell, name, PIN)).insert(db.DBox(x - half, y - half, x + half, y + half))
     cell.shapes(layer(cell, name, TEXT)).insert(db.DText(text, x, y))
+
+
+def cut(cell, name, x, y):
+    """A single cut centred at (x, y), its pads left to the wires that meet there."""
+    half = next(size for cut, _, _, size, _, _ in CUTS if cut == name) / 2
+    box(cell, name, x - half, y - half, x + half, y + half)

@@ -45,6 +45,15 @@ def test_via_stack_stops_at_top():
     assert boxes(cell, "Via2") == []
 
 
+def test_cut_has_no_pads():
+    layout, cell = new_cell()
+    draw.cut(cell, "Via3", 1.0, 1.0)
+    draw.cut(cell, "TopVia1", 5.0, 5.0)
+    assert boxes(cell, "Via3") == [(0.19, 0.19)]
+    assert boxes(cell, "TopVia1") == [(0.42, 0.42)]
+    assert boxes(cell, "Metal3") == [] and boxes(cell, "Metal4") == []
+
+
 def test_pin_has_label_and_pin_square():
     layout, cell = new_cell()
     draw.wire(cell, "Metal2", 0, 0, 4, 0, 0.26)
