@@ -35,7 +35,7 @@ N 20 -60 20 320 {lab=iref}
 N 20 320 80 320 {lab=iref}
 N 120 190 120 290 {lab=ref_m}
 N 120 350 120 480 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=CREF model=sg13_lv_nmos spiceprefix=X l=0.5u w=5u ng=20 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=CREF model=sg13_lv_nmos spiceprefix=X l=0.5u w=5u ng=2 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=MREF model=sg13_lv_nmos spiceprefix=X l=2u w=20u ng=20 m=1}
 C {lab_pin.sym} 80 160 0 0 {name=l1 lab=vcasn}
 C {lab_pin.sym} 120 160 0 1 {name=l2 lab=vss}
@@ -84,8 +84,8 @@ N 580 -360 520 -360 {lab=pbias}
 N 520 -360 520 0 {lab=pbias}
 N 520 0 620 0 {lab=pbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -360 0 0 {name=MPREF model=sg13_lv_pmos spiceprefix=X l=2u w=30u ng=10 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=CPREF model=sg13_lv_pmos spiceprefix=X l=0.5u w=5u ng=10 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=CPLEG model=sg13_lv_nmos spiceprefix=X l=0.5u w=2.5u ng=10 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=CPREF model=sg13_lv_pmos spiceprefix=X l=0.5u w=5u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=CPLEG model=sg13_lv_nmos spiceprefix=X l=0.5u w=2.5u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MPLEG model=sg13_lv_nmos spiceprefix=X l=2u w=10u ng=10 m=1}
 C {lab_pin.sym} 620 -360 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l13 lab=vcasp}
@@ -123,7 +123,7 @@ N 1460 -50 1460 -30 {lab=vout}
 N 1460 -30 1540 -30 {lab=vout}
 N 1540 0 1560 0 {lab=vout}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -360 0 0 {name=MU1 model=sg13_lv_pmos spiceprefix=X l=2u w=45u ng=15 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -220 0 0 {name=CU1 model=sg13_lv_pmos spiceprefix=X l=0.5u w=7.5u ng=15 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -220 0 0 {name=CU1 model=sg13_lv_pmos spiceprefix=X l=0.5u w=7.5u ng=3 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -80 0 0 {name=SOUTU1 model=sg13_lv_pmos spiceprefix=X l=0.13u w=0.6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -80 0 1 {name=SDUMPU1 model=sg13_lv_pmos spiceprefix=X l=0.13u w=0.6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -80 0 0 {name=DUMU1 model=sg13_lv_pmos spiceprefix=X l=0.13u w=0.45u ng=1 m=1}
@@ -156,7 +156,7 @@ N 1540 30 1540 0 {lab=vout}
 N 1460 50 1460 30 {lab=vout}
 N 1460 30 1540 30 {lab=vout}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X l=2u w=15u ng=15 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=CD1 model=sg13_lv_nmos spiceprefix=X l=0.5u w=3.75u ng=15 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=CD1 model=sg13_lv_nmos spiceprefix=X l=0.5u w=3.75u ng=3 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 0 {name=SOUTD1 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 80 0 1 {name=SDUMPD1 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 80 0 0 {name=DUMD1 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
@@ -266,7 +266,7 @@ N 2640 0 2640 170 {lab=vbn}
 N 2640 230 2640 480 {lab=vss}
 N 2640 0 2720 0 {lab=vbn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -360 0 0 {name=MBIAS model=sg13_lv_pmos spiceprefix=X l=2u w=30u ng=10 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -220 0 0 {name=CBIAS model=sg13_lv_pmos spiceprefix=X l=0.5u w=5u ng=10 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -220 0 0 {name=CBIAS model=sg13_lv_pmos spiceprefix=X l=0.5u w=5u ng=2 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 360 0 0 {name=NBIAS model=sg13_lv_nmos spiceprefix=X l=1u w=1u ng=1 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2640 200 0 0 {name=CVBN model=cap_cmim spiceprefix=X w=31.6u l=31.6u m=1}
 C {lab_pin.sym} 2480 -360 0 0 {name=l74 lab=pbias}
@@ -301,7 +301,7 @@ N 3260 140 3260 110 {lab=su1_c}
 N 3120 50 3120 -40 {lab=vth}
 N 3260 50 3260 20 {lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 360 0 0 {name=MSU1 model=sg13_lv_nmos spiceprefix=X l=2u w=9u ng=9 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=CSU1 model=sg13_lv_nmos spiceprefix=X l=0.5u w=2.25u ng=9 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=CSU1 model=sg13_lv_nmos spiceprefix=X l=0.5u w=2.25u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 80 0 0 {name=TSU1 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 80 0 1 {name=DSU1 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
 C {lab_pin.sym} 2980 360 0 0 {name=l81 lab=iref}
@@ -325,7 +325,7 @@ N 3760 140 3760 110 {lab=sd1_c}
 N 3620 50 3620 -40 {lab=vth}
 N 3760 50 3760 20 {lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 360 0 0 {name=MSD1 model=sg13_lv_nmos spiceprefix=X l=2u w=9u ng=9 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 220 0 0 {name=CSD1 model=sg13_lv_nmos spiceprefix=X l=0.5u w=2.25u ng=9 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 220 0 0 {name=CSD1 model=sg13_lv_nmos spiceprefix=X l=0.5u w=2.25u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 80 0 0 {name=TSD1 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3780 80 0 1 {name=DSD1 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
 C {lab_pin.sym} 3480 360 0 0 {name=l92 lab=iref}

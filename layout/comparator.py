@@ -1,3 +1,4 @@
+import math
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -189,7 +190,7 @@ class Channel:
     def extent(self, net):
         # at least 0.6 um long, for the Metal2 minimum area
         left, right = min(self.spans[net]), max(self.spans[net])
-        end = max(0.2, (0.6 - (right - left)) / 2)
+        end = max(0.2, math.ceil((0.6 - (right - left)) / 2 / 0.005 - 1e-6) * 0.005)   # on the 5 nm grid
         return left - end, right + end
 
     def check(self):
@@ -227,9 +228,14 @@ def gates(instance):
     return boxes
 
 
-def active_width(instance):
+def active_box(instance):
     cell = instance.cell
-    return db.Region(cell.begin_shapes_rec(draw.layer(cell, "Activ"))).bbox().to_dtype(cell.layout().dbu).width()
+    box = db.Region(cell.begin_shapes_rec(draw.layer(cell, "Activ"))).bbox().to_dtype(cell.layout().dbu)
+    return box.transformed(instance.dcplx_trans)
+
+
+def active_width(instance):
+    return active_box(instance).width()
 
 
 def place_mos(cell, device, x, y, gate_side):
@@ -241,12 +247,22 @@ def place_mos(cell, device, x, y, gate_side):
     for index, (centre, bottom, top) in enumerate(stripes(instance)):
         terminals.append((nets[index % 2], centre, top - 0.1 if other_side == "up" else bottom + 0.1, other_side))
 
+    # A device under 0.3 um wide has dog-bone ends with its poly ending nearer them, so its contact is
+    # kept as far from the active as on a wide one and the poly is drawn out to the contact.
+    active = active_box(instance)
     for finger in gates(instance):
         centre = finger.center().x
-        contact = finger.top - 0.18 + GATE if gate_side == "up" else finger.bottom + 0.18 - GATE
+        if gate_side == "up":
+            contact = max(finger.top - 0.18, active.top) + GATE
+            if contact - 0.15 > finger.top:
+                draw.box(cell, "GatPoly", finger.left, finger.top, finger.right, contact)
+        else:
+            contact = min(finger.bottom + 0.18, active.bottom) - GATE
+            if contact + 0.15 < finger.bottom:
+                draw.box(cell, "GatPoly", finger.left, contact, finger.right, finger.bottom)
         draw.via(cell, centre, contact, "GatPoly", "Metal1")
         terminals.append((gate, centre, contact, gate_side))
-    return active_width(instance), terminals
+    return active.width(), terminals
 
 
 def place_tap(cell, kind, x, y, side):
@@ -295,11 +311,12 @@ def connect(terminals, below, above):
         (above if side == "up" else below).reach(net, x, y)
 
 
-def link(cell, channels):
+def link(cell, channels, first=()):
     """Join a net's tracks in neighbouring channels by Metal3 lines, each at the strap that keeps the tracks
-    shortest and clear of the lines already placed."""
+    shortest and clear of the lines already placed. The nets in first are joined before the others."""
     lines = []
-    for net in sorted({net for channel in channels for net in channel.spans}):
+    nets = sorted({net for channel in channels for net in channel.spans})
+    for net in [net for net in first if net in nets] + [net for net in nets if net not in first]:
         used = [channel for channel in channels if net in channel.spans]
         for lower, upper in zip(used, used[1:]):
             def added(x):
@@ -307,7 +324,7 @@ def link(cell, channels):
 
             def clear(x):
                 return all(abs(x - other_x) >= 0.5 or bottom > upper.y[net] + 0.3 or top < lower.y[net] - 0.3
-                           for other, other_x, bottom, top in lines if other != net)
+                           for other, other_x, bottom, top in lines if other != net or other_x != x)
 
             x = next((x for x in sorted(lower.spans[net] + upper.spans[net], key=added) if clear(x)), None)
             if x is None:

@@ -14,6 +14,12 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
 PIN, TEXT = 2, 25   # datatypes of pin shapes and their labels, as in the kit's standard cells
 
@@ -22,6 +28,9 @@ CUTS = [
     ("Cont", "GatPoly", "Metal1", 0.16, 0.07, 0.05),
     ("Via1", "Metal1", "Metal2", 0.19, 0.05, 0.05),
     ("Via2", "Metal2", "Metal3", 0.19, 0.05, 0.05),
+    ("Via3", "Metal3", "Metal4", 0.19, 0.05, 0.05),
+    ("Via4", "Metal4", "Metal5", 0.19, 0.05, 0.05),
+    ("TopVia1", "Metal5", "TopMetal1", 0.42, 0.1, 0.61),   # TopMetal1 pad at its minimum width of 1.64 um
 ]
 
 
@@ -84,3 +93,38 @@ def pin(cell, name, x, y, text, half=0.1):
     """A pin square and its label at (x, y), on a port's drawn metal."""
     cell.shapes(layer(cell, name, PIN)).insert(db.DBox(x - half, y - half, x + half, y + half))
     cell.shapes(layer(cell, name, TEXT)).insert(db.DText(text, x, y))
+
+
+def spread(counts):
+    """Unit names in an order that spreads each device's units evenly over the row, for a dict {name: units}.
+    Each unit sits at its own device's evenly spaced position, so every device's centroid is the row's centre."""
+    order = list(counts)
+    units = [((index + 0.5) / count, order.index(name), name) for name, count in counts.items() for index in range(count)]
+    return [name for _, _, name in sorted(units)]
+
+
+def close_notches(cell, name, gap):
+    """Fill the gaps and notches narrower than gap between the cell's own shapes on a layer, such as the
+    step where a via pad stands 15 nm beside its narrower track."""
+    shapes = cell.shapes(layer(cell, name))
+    drawn = db.Region(shapes).merged()
+    half = round(gap / 2 / cell.layout().dbu)
+    shapes.insert(drawn.sized(half).sized(-half) - drawn)
+
+
+def share(counts, rows):
+    """Split each device's units over rows, as evenly as whole units allow. A unit left over goes to the row
+    with the fewest units so far, the middle rows first, so that the rows stay equally long."""
+    preference = sorted(range(rows), key=lambda row: abs(row - (rows - 1) / 2))
+    totals = [0] * rows
+    shares = [{} for _ in range(rows)]
+    for name, count in counts.items():
+        for row in range(rows):
+            shares[row][name] = count // rows
+            totals[row] += count // rows
+        for _ in range(count % rows):
+            row = min(preference, key=lambda row: (totals[row] + (shares[row][name] > count // rows) * rows * count,
+                                                   preference.index(row)))
+            shares[row][name] += 1
+            totals[row] += 1
+    return shares
