@@ -142,6 +142,15 @@ Held-output step at phi2's fall
    31.0 and 32.6 ns at the rising zero crossing and 31.1 and 31.5 ns at the falling one, at -40 and
    85 C, so the sign-off configuration keeps the rising crossing, the worse at 85 C.
 
+   The figures above compare vout at the end of phi2 with vout just before the next phi2, which is
+   how the step was first seen. Read over the whole hold window, vout still rises after phi2 falls
+   and drops back at phi1's fall: in the step bench by up to +2.9 mV at slow and +4.2 mV at fast,
+   and in the dc bench by up to 3.2 and 4.6 mV (signoff sim of 2026-12-24, this version), while
+   the net step stays at 0.66 mV or less. The dummies cancel the charge that stays on vout, not its
+   timing. The held-output measurement now takes the largest excursion in the window, so the two
+   hold-step rows stand unmet on the pending list. The next step is to find which switches kick vx
+   at phi2's and phi1's fall and to balance each at its own edge.
+
 Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.

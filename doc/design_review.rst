@@ -132,16 +132,17 @@ sign-off run is named.
      - high
      - S8 at 0.25 um with half-size dummies on vout and a dummy on vx. The 0.5 pF load stays a
        permanent capacitor. Both crossings were run once and CI keeps the worse.
-     - step, row hold_step: 0.66 mV at slow; dc, row hold_step_dc; transfer at the falling
-       crossing (scratch runs, nominal): 31.1 and 31.5 ns against 31.0 and 32.6 ns rising
+     - step, row hold_step: 2.9 mV at slow and 4.2 mV at fast over the hold window (0.66 mV net),
+       not met; dc, row hold_step_dc: 3.2 and 4.6 mV, not met; transfer at the falling crossing
+       (scratch runs, nominal): 31.1 and 31.5 ns against 31.0 and 32.6 ns rising
    * - Leaves drawn apart leave the nets between them unwired, and the core never gets DRC or LVS.
        A side-by-side input pair passes LVS, so it cannot be the layout fault.
      - medium
      - The core drawn as one cell with its own analog configuration; the layout fault a missing
        via; the centroid checked by the project's rule script.
-     - the comparator leaf is drawn (DRC clean, LVS match); the core, its configuration and the
-       layout fault are not built yet (pending list); the rule script's drawn cases in
-       tests/test_rules.py
+     - the comparator, sources and control leaves are drawn (DRC clean, LVS match in scratch
+       configurations); the core top cell, its configuration and the layout fault are not built
+       yet (pending list); the rule script's drawn cases in tests/test_rules.py
    * - Filter transients of a whole run come to about 147 CPU-minutes before layout and faults,
        and a dc corner takes 30 minutes.
      - medium

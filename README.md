@@ -63,7 +63,7 @@ Rows not met and parts not built stand in signoff/pending with their reasons.
 | vcm | input | 0.6 V common-mode reference, also the sources' dump node |
 | iref | input | 2 uA bias current, sunk by the IP |
 | phi1, phi2 | input | 10 MHz non-overlapping clocks, 47 ns wide with 3 ns gaps |
-| vout | output | held output, valid from S's fall inside phi2 to the next phi2 rise (sample it at the end of phi2) |
+| vout | output | held output; sample it at the end of phi2, since it still moves by up to 4 mV after phi2 falls and back at phi1's fall |
 | late | output | high when the last transfer had not finished at phi2's fall, valid while phi2 is low |
 
 A deck that instantiates the IP (here as xip, with its output on net out and vdd and vcm as
