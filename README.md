@@ -33,24 +33,30 @@ and Castello, section II).
 ## Results
 
 All figures are from the schematic (the leaves' xschem netlists with estimated wire loads), made
-by the sign-off run of `make test` in a fresh clone on 2026-12-24, on the circuit of this version.
-The core is not drawn yet, so no figure comes from an extracted layout. `make test` reruns every
-row.
+by single `signoff sim` runs of 2026-12-24 on the circuit of this version (one bench at one or two
+corners each); the sign-off run of `make test` reruns every row at every corner. The leaves are
+drawn, but the core is not assembled or extracted yet, so no figure comes from a layout.
 
-| Row | Limit | Figure | Corners | Bench |
+| Row | Limit | Figure | Corners run | Bench |
 |---|---|---|---|---|
-| gain_typical | 0.97 to 1.03 | 0.976 | typical | step |
-| gain | 0.97 to 1.03 | 0.976 to 0.980 | typical, slow, fast | step |
-| cutoff | 261 to 319 kHz | 287.5 to 290.3 kHz | typical, slow, fast | step |
-| dc_error | 2 mV or less | 1.66 mV at typical, 1.49 mV at slow, 1.43 mV at fast | typical, slow, fast | dc |
-| transfer_time | 40 ns or less | 45.6 to 100 ns, not met | slow, 1.08 V, -40 and 85 C, ten mismatch samples each | transfer |
-| noise | 700 uV rms or less | 465 uV rms (estimate from .noise) | typical, 85 C | noise |
-| supply_current | 100 uA or less | 72.2 uA | typical | supply |
-| comparator_delay | 3 ns or less | 2.49 ns | slow | comparator |
+| gain_typical | 0.97 to 1.03 | 0.983 | typical | step |
+| gain | 0.97 to 1.03 | 0.983 typical, 0.980 slow, 0.986 fast | typical, slow, fast | step |
+| cutoff | 261 to 319 kHz | 290.0 kHz at slow | slow | step |
+| dc_error | 2 mV or less | 0.75 mV at slow, 0.92 mV at fast | slow, fast | dc |
+| transfer_time | 40 ns or less | 29.1 to 33.1 ns | slow, 1.08 V, -40 and 85 C, two mismatch samples each | transfer |
+| noise | 700 uV rms or less | 459 uV rms (estimate from .noise) | typical, 85 C | noise |
+| supply_current | 100 uA or less | 76.0 uA | typical | supply |
+| comparator_delay | 3 ns or less | 2.13 ns | slow | comparator |
 | source_headroom | 0.8 V or more | 0.942 to 0.945 V | 1.08 V, -40 C, each process | sources |
+| coarse_overshoot (own) | 0.3 ns or more | 0.78 ns, 0.77 ns in the worse mismatch sample | fast, -40 C | overshoot |
+| step_late (own) | no late cycle | 0 | slow, fast | step |
+| hold_step, hold_step_dc (own) | 1 mV or less | 2.9 to 4.6 mV, not met | slow, fast | step, dc |
+| powerup (own) | 20 cycles or less | 16 cycles | slow | powerup |
 | thd, model_agreement | model | not built | | |
 | testmode rows, logic and flow rows | | not built | | |
-| gain_1v0, cutoff_1v0 (stretch) | as above | 0.975, 289.4 kHz | typical at 1.0 V | step |
+
+The gain of 0.983 comes from the step bench, whose start is not yet settled; the dc bench's
+best-fit gain over five levels is 0.993 to 0.995. The design notes split the error (Gain error).
 
 Rows not met and parts not built stand in signoff/pending with their reasons.
 
@@ -86,6 +92,7 @@ needed only for a simulation that starts at full supply.
 | bench/ | ngspice decks, one for each row of the specification that is built |
 | measure/ | Python measurements run after the decks, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | KLayout scripts of the drawn leaves (comparator, sources, control) and the project's own rule script |
 | doc/ | design review and design notes |
 
 The control is drawn with the kit's standard-cell symbols (sg13g2_stdcells) for every gate with no
@@ -95,7 +102,7 @@ sign-off configuration includes in every simulation.
 ## Running it
 
 The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), GNU
-make, Python 3 with venv, and the sign-off tool `signoff`. Python packages (numpy, scipy, pytest) are
+make, Python 3 with venv, and the sign-off tool `signoff`. Python packages (numpy, scipy, pytest, klayout) are
 installed into build/venv from PyPI by the make targets that need them.
 
 Step response at the typical corner, which prints the gain and the cutoff:
@@ -105,6 +112,11 @@ Step response at the typical corner, which prints the gain and the cutoff:
 All tests: the measurement scripts' tests, then the whole sign-off run:
 
     make test
+
+Outside CI, `make crossings` runs the block benches at the crossings of the ranges, and `make
+montecarlo` runs the transfer bench over 50 mismatch samples and writes its yield record to
+doc/montecarlo.txt. Each leaf's layout is written by `build/venv/bin/python -m layout.NAME
+build/gds/cbsc_NAME.gds`.
 
 `make test` ends with the sign-off verdict. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which
