@@ -151,6 +151,17 @@ Held-output step at phi2's fall
    hold-step rows stand unmet on the pending list. The next step is to find which switches kick vx
    at phi2's and phi1's fall and to balance each at its own edge.
 
+DC runs off the pole's path
+   At slow and fast the dc bench's measurement refused the run at the 0 mV level approached from
+   above: the pole fit left 0.71 and 0.85 mV against its 0.5 mV limit. In that run the transfer of
+   the eighth period, with vout about 3 mV over its settled level, moved vout 1.5 mV where its
+   neighbours moved 0.7 and 0.45 mV, and the output settled on with the pole from there. The samples
+   after it fit the pole to 0.011 mV and settle 0.03 mV from the run approaching from below, so the
+   jump is a transfer that lands off the path near the level's own output, not settling noise. The
+   fit now starts at the first sample after which the pole fits to 0.1 mV, with at least five
+   samples left, and the bench then gives 0.75 mV at slow and 0.92 mV at fast. Which part of the
+   transfer lands off the path is not known yet.
+
 Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0
    for a transfer that had not finished at phi2's fall. The fine latch's set is now gated by phi2.
