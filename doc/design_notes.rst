@@ -158,9 +158,11 @@ DC runs off the pole's path
    neighbours moved 0.7 and 0.45 mV, and the output settled on with the pole from there. The samples
    after it fit the pole to 0.011 mV and settle 0.03 mV from the run approaching from below, so the
    jump is a transfer that lands off the path near the level's own output, not settling noise. The
-   fit now starts at the first sample after which the pole fits to 0.1 mV, with at least five
-   samples left, and the bench then gives 0.75 mV at slow and 0.92 mV at fast. Which part of the
-   transfer lands off the path is not known yet.
+   fit now starts at the first sample after which the pole fits to 0.1 mV, with at least four
+   samples left. In the sign-off run of 2026-12-24 on the final sources the jump came one period
+   later at slow, so five samples would not have been left. The bench then gives 0.78 mV at slow,
+   0.90 mV at typical and 0.92 mV at fast. Which part of the transfer lands off the path is not
+   known yet.
 
 Late flag at the forced stop
    A fine crossing between phi2's fall and phi2d's fall still set the fine latch, so ``late`` read 0

@@ -17,7 +17,7 @@ SAME_LEVEL = 5e-3  # V
 APPROACH = 10e-3  # V
 FIT_NOISE = 0.5e-3  # V, ten times the worst pole-fit residual at typical
 CLEAN_FIT = 0.1e-3  # V, twice the worst pole-fit residual at typical
-FEWEST_FIT = 5  # samples a pole fit needs after a transfer that left the pole's path
+FEWEST_FIT = 4  # samples a pole fit needs after a transfer that left the pole's path
 
 
 def fit_settling(samples):

@@ -90,7 +90,7 @@ def test_held_output_step(folder, capsys, case):
     ("one_side", "level +100 mV (0.7 V) is not approached from above"),
     ("near", "level +0 mV (0.6 V) is not approached from below"),
     ("four_levels", "expected 5 levels with two runs each"),
-    ("late_jump", "no tail of 5 samples or more fits within 0.1 mV"),
+    ("late_jump", "no tail of 4 samples or more fits within 0.1 mV"),
     ("short", "dc_0.dat: 10 whole phi2 pulses, 12 are needed"),
     ("garbled", "dc_2.dat: line 41 is not numeric"),
 ])

@@ -126,7 +126,7 @@ def main():
     dc_case("glitch", changed(runs, {3: {"glitch": 1e-3}}), [3])
 
     # A transfer that lands 1.2 mV off the pole's path, early enough to leave
-    # five samples after it, and one that leaves three.
+    # four samples or more after it, and one that leaves three.
     dc_case("jump", changed(runs, {3: {"jump": (7, -1.2e-3)}}), [3])
     dc_case("late_jump", changed(runs, {3: {"jump": (9, -1.2e-3)}}), [3])
     dc_case("short", changed(runs, {number: {"cycles": 10} for number in range(10)}))
