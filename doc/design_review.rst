@@ -125,8 +125,9 @@ sign-off run is named.
    * - The timing table closed with 2.2 ns of margin and a fine-phase error of about 0.7 mV.
      - high
      - A second shift against the fine ramp (0.1 uA, about 0.2 mV) stops the fine phase early.
-     - transfer at slow with two mismatch samples: 29.1 and 33.1 ns at -40 C, 29.5 and 30.8 ns at
-       85 C; dc with the extracted core is not run yet (the core is not drawn)
+     - transfer at slow with ten mismatch samples each (sign-off run of 2026-12-24 evening): 28.2
+       to 33.8 ns at -40 C, 29.0 to 31.7 ns at 85 C, every transfer finished; dc with the
+       extracted core is not run yet (the core is not assembled)
    * - vout steps by +6 to +16 mV at phi2's fall and keeps the step into the next phi2, so falling
        transfers take longer, and the transfer bench ran only the rising crossing.
      - high

@@ -33,30 +33,36 @@ and Castello, section II).
 ## Results
 
 All figures are from the schematic (the leaves' xschem netlists with estimated wire loads), made
-by single `signoff sim` runs of 2026-12-24 on the circuit of this version (one bench at one or two
-corners each); the sign-off run of `make test` reruns every row at every corner. The leaves are
-drawn, but the core is not assembled or extracted yet, so no figure comes from a layout.
+by the sign-off run of `make test` in a fresh clone on the evening of 2026-12-24, on the circuit of
+this version. That run could not read the dc bench at slow, whose measurement then needed five
+clean samples after a transfer off the pole's path. The slow dc figure below is the same run's
+waveforms read by the present measurement, which needs four. The leaves are drawn, but the core
+is not assembled or extracted yet, so no figure comes from a layout.
 
-| Row | Limit | Figure | Corners run | Bench |
+| Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
 | gain_typical | 0.97 to 1.03 | 0.983 | typical | step |
-| gain | 0.97 to 1.03 | 0.983 typical, 0.980 slow, 0.986 fast | typical, slow, fast | step |
-| cutoff | 261 to 319 kHz | 290.0 kHz at slow | slow | step |
-| dc_error | 2 mV or less | 0.75 mV at slow, 0.92 mV at fast | slow, fast | dc |
-| transfer_time | 40 ns or less | 29.1 to 33.1 ns | slow, 1.08 V, -40 and 85 C, two mismatch samples each | transfer |
+| gain | 0.97 to 1.03 | 0.980 to 0.986 | typical, slow, fast | step |
+| cutoff | 261 to 319 kHz | 290.0 to 290.3 kHz | typical, slow, fast | step |
+| dc_error | 2 mV or less | 0.90 mV at typical, 0.78 mV at slow, 0.92 mV at fast | typical, slow, fast | dc |
+| transfer_time | 40 ns or less | 28.2 to 33.8 ns at -40 C, 29.0 to 31.7 ns at 85 C | slow, 1.08 V, ten mismatch samples each | transfer |
 | noise | 700 uV rms or less | 459 uV rms (estimate from .noise) | typical, 85 C | noise |
-| supply_current | 100 uA or less | 76.0 uA | typical | supply |
+| supply_current | 100 uA or less | 76.2 uA | typical | supply |
 | comparator_delay | 3 ns or less | 2.13 ns | slow | comparator |
-| source_headroom | 0.8 V or more | 0.942 to 0.945 V | 1.08 V, -40 C, each process | sources |
-| coarse_overshoot (own) | 0.3 ns or more | 0.78 ns, 0.77 ns in the worse mismatch sample | fast, -40 C | overshoot |
-| step_late (own) | no late cycle | 0 | slow, fast | step |
-| hold_step, hold_step_dc (own) | 1 mV or less | 2.9 to 4.6 mV, not met | slow, fast | step, dc |
+| source_headroom | 0.8 V or more | 0.928 to 0.948 V | 1.08 V, -40 C, each process | sources |
+| coarse_overshoot (own) | 0.3 ns or more | 0.92 to 1.16 ns | typical, slow, fast | overshoot |
+| coarse_overshoot_mismatch (own) | 0.3 ns or more | 0.77 to 1.31 ns | slow and fast, -40 and 85 C, two samples each | overshoot |
+| step_late (own) | no late cycle | 0 | typical, slow, fast | step |
+| hold_step (own) | 1 mV or less | 2.9 to 4.3 mV, not met | typical, slow, fast | step |
+| hold_step_dc (own) | 1 mV or less | 3.2 to 4.6 mV, not met | typical, slow, fast | dc |
 | powerup (own) | 20 cycles or less | 16 cycles | slow | powerup |
 | thd, model_agreement | model | not built | | |
 | testmode rows, logic and flow rows | | not built | | |
+| gain_1v0, cutoff_1v0 (stretch) | as above | 0.980, 290.1 kHz | typical at 1.0 V | step |
 
-The gain of 0.983 comes from the step bench, whose start is not yet settled; the dc bench's
-best-fit gain over five levels is 0.993 to 0.995. The design notes split the error (Gain error).
+The gain of 0.983 comes from the step bench, whose start is not yet settled. The dc bench's
+best-fit gain over five levels is 0.993 to 0.995 in the same run, and the design notes split the
+error (Gain error).
 
 Rows not met and parts not built stand in signoff/pending with their reasons.
 
