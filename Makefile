@@ -9,12 +9,15 @@ JOBS ?= $(shell nproc)
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(LEAVES)))
+DRAWN := cbsc_core cbsc_comparator cbsc_control cbsc_replica cbsc_finegate cbsc_sources
+DRAWN_NETLISTS := $(addprefix build/drawn/,$(addsuffix .spice,$(DRAWN)))
+GDS := $(addprefix build/gds/,$(addsuffix .gds,cbsc_core cbsc_comparator cbsc_control cbsc_sources))
 
-.PHONY: all netlist venv test scripts signoff step montecarlo crossings lock clean
+.PHONY: all netlist gds venv test scripts signoff step montecarlo crossings lock clean
 
-all: netlist
+all: netlist gds
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(DRAWN_NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 # The leaves' own symbols sit beside their schematics in cells/.
@@ -23,6 +26,21 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	HOME=$(CURDIR)/build/xschem-home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Schematics of the drawn cells, for LVS and for simulation against the extracted layout. The drawn
+# wiring stands for the leaves' wire estimates, so their lines are left out.
+build/drawn/cbsc_core.spice: netlist/cbsc_core.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+build/drawn/%.spice: build/cells/%.spice
+	@mkdir -p $(@D)
+	grep -v cparasitic $< > $@
+
+gds: $(GDS)
+
+build/gds/cbsc_%.gds: $(wildcard layout/*.py) $(VENV)/.done
+	$(PYTHON) -m layout.$* $@
 
 venv: $(VENV)/.done
 
@@ -34,7 +52,7 @@ $(VENV)/.done: requirements.txt
 scripts: venv
 	$(PYTHON) -m pytest -q tests
 
-test: netlist scripts
+test: netlist gds scripts
 	signoff run $(CONFIG) -j $(JOBS)
 
 # step response at typical: gain and cutoff

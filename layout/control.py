@@ -136,6 +136,7 @@ CHANNELS = {
         ["fclb"],
         ["ffb"],
         ["ff"],
+        ["late"],
     ],
 }
 
@@ -443,6 +444,8 @@ def draw_control(cell, x=0.0, y=0.0):
     for name, channel in channels.items():
         for net, tx, ty in terminals[name]:
             channel.reach(net, tx, ty)
+    # late leaves by a track of the top channel, since the capacitor's plate covers its own
+    top.spans["late"] += middle.spans["late"]
     lines = link(cell, list(channels.values()))
 
     pads = capacitor(cell, max(resistor_right, right_a, right_b), low, lines)
@@ -458,7 +461,8 @@ def draw_control(cell, x=0.0, y=0.0):
 
     ports = {}
     for port in PORTS:
-        channel = next(channel for channel in channels.values() if port in channel.spans)
+        found = [channel for channel in channels.values() if port in channel.spans]
+        channel = found[-1] if port in OUTPUTS else found[0]
         left, right = channel.extent(port)
         px = right - 0.15 if port in OUTPUTS else left + 0.15
         draw.pin(cell, "Metal3", px, channel.y[port], port)
