@@ -12,22 +12,24 @@ WIRE = 0.29        # Metal4 and Metal5, as wide as a via pad
 PAD = 0.5          # long side of a lone via pad, for the minimum metal area
 PITCH = 0.6        # channel track pitch
 RAIL = 1.0         # supply rail width
-LEFT = -2.0        # core edge with the network's pins
+LEFT = -2.0        # core edge with the supply, vout, vcm and late pins
 BOTTOM = -2.0      # core edge with the clock and bias pins
 STEP = 0.6         # control's edge to its change from Metal5 to Metal4
 
 # PLACEMENT
-# The comparator lies over the channel, the sources and the control under it, the control at
-# the comparator's output end.
+# The control sits between the sources' steering inputs and the comparator's outputs, so the
+# nets that time a transfer stay short. The comparator is mirrored to bring its outputs over the
+# control and its input to the far edge, away from them.
 
-CONTROL_X = 120.0
+SOURCES_X = 40.0
+CONTROL_TOP = 41.0
 
-# CHANNEL
-# Metal5 tracks from the bottom up. The supply rails are wider. vdd lies above vbn because the
-# comparator's inn drop and the sources' vbn drop share an x.
+# CHANNELS
+# Metal5 tracks from the bottom up: the steering channel just over the control, and the main
+# channel between the sources and the comparator, whose supply rails are wider.
 
-TRACKS = ["vout", "vcm", "late", "vss", "s", "e1u", "e2u", "e1d", "e2d", "vbn", "vth", "vdd",
-          "en1", "en23", "outp", "outn"]
+STEERING = ["e2u", "e2d", "e1d", "e1u", "s"]
+MAIN = ["vout", "vcm", "late", "vss", "vbn", "vth", "vdd", "en1", "en23", "outp", "outn"]
 RAILS = {"vss", "vdd"}
 LEFT_PINS = {"vout", "vcm", "late", "vss", "vdd"}
 
@@ -62,9 +64,10 @@ COMPARATOR_DROPS = [
     ("outp", 159.9, 9.6, "Metal2", "channel"),
     ("outn", 163.72, 10.1, "Metal2", "channel"),
 ]
+VX = (24.6, 18.62)   # on the input pair's inp track
 
 # The control's own Metal4 fills its area, so its drops rise on Metal5 and turn to Metal4 above
-# it. en1 jogs left to clear e2d.
+# it. en1 jogs left to clear e2d, to an x in the core, as the control lies at x = 0.
 CONTROL_DROPS = [
     ("outn", 1.785, 9.25, "Metal3", "channel"),
     ("outp", 4.245, 6.25, "Metal3", "channel"),
@@ -105,14 +108,14 @@ def leaf(layout, name, function):
     return cell
 
 
-def place(core, cell, x, y):
-    core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell.dbbox().moved(x, y)
+def place(core, cell, transform):
+    core.insert(db.DCellInstArray(cell.cell_index(), transform))
+    return cell.dbbox().transformed(transform)
 
 
-def track_ys(bottom):
+def track_ys(nets, bottom):
     ys, y = {}, bottom
-    for net in TRACKS:
+    for net in nets:
         width = RAIL if net in RAILS else WIRE
         y += width / 2
         ys[net] = y
@@ -127,20 +130,25 @@ def draw_core(core):
     comparator = leaf(layout, "cbsc_comparator", draw_comparator)
 
     # leaves
-    sources_box = place(core, sources, 0.0, 0.0)
-    control_y = sources_box.top - control.dbbox().top
-    control_box = place(core, control, CONTROL_X, control_y)
-    ys, channel_top = track_ys(max(sources_box.top, control_box.top) + 2 * STEP + WIRE)
-    comparator_y = channel_top + 1.0 - comparator.dbbox().bottom
-    comparator_box = place(core, comparator, 0.0, comparator_y)
+    at_sources = db.DTrans(SOURCES_X, 0.0)
+    at_control = db.DTrans(0.0, CONTROL_TOP - control.dbbox().top)
+    sources_box = place(core, sources, at_sources)
+    control_box = place(core, control, at_control)
+    ys, steering_top = track_ys(STEERING, control_box.top + 2 * STEP + WIRE)
+    main_ys, channel_top = track_ys(MAIN, max(sources_box.top, steering_top) + 2 * STEP + WIRE)
+    ys.update(main_ys)
+    width = comparator.dbbox()
+    at_comparator = db.DTrans(db.DTrans.M90, db.DVector(width.right + width.left, channel_top + 1.0 - width.bottom))
+    comparator_box = place(core, comparator, at_comparator)
 
-    spans = {net: [LEFT] if net in LEFT_PINS else [] for net in TRACKS}
+    spans = {net: [LEFT] if net in LEFT_PINS else [] for net in ys}
     bottom_pins = []
 
     # sources and comparator: Metal4 straight to the track
-    for drops, dx, dy in ((SOURCES_DROPS, 0.0, 0.0), (COMPARATOR_DROPS, 0.0, comparator_y)):
+    for drops, transform in ((SOURCES_DROPS, at_sources), (COMPARATOR_DROPS, at_comparator)):
         for net, x, y, layer, route in drops:
-            x, y = x + dx, y + dy
+            point = transform * db.DPoint(x, y)
+            x, y = point.x, point.y
             stack(core, x, y, layer, "Metal4")
             end = ys[net] if route == "channel" else BOTTOM
             draw.wire(core, "Metal4", x, y, x, end, WIRE)
@@ -152,11 +160,12 @@ def draw_core(core):
 
     # control: Metal5 out of the leaf, Metal4 beyond it
     for net, x, y, layer, route, *jog in CONTROL_DROPS:
-        x, y = x + CONTROL_X, y + control_y
+        point = at_control * db.DPoint(x, y)
+        x, y = point.x, point.y
         stack(core, x, y, layer, "Metal5")
         if jog:
-            draw.wire(core, "Metal5", x, y, jog[0] + CONTROL_X, y, WIRE)
-            x = jog[0] + CONTROL_X
+            draw.wire(core, "Metal5", x, y, jog[0], y, WIRE)
+            x = jog[0]
         turn = control_box.top + STEP if route == "channel" else control_box.bottom - STEP
         draw.wire(core, "Metal5", x, y, x, turn, WIRE)
         draw.via(core, x, turn, "Metal4", "Metal5")
@@ -169,17 +178,18 @@ def draw_core(core):
             bottom_pins.append((net, x))
 
     # channel tracks
-    for net in TRACKS:
-        width = RAIL if net in RAILS else WIRE
-        draw.wire(core, "Metal5", min(spans[net]) - WIRE / 2, ys[net], max(spans[net]) + WIRE / 2, ys[net], width)
+    for net, y in ys.items():
+        draw.wire(core, "Metal5", min(spans[net]) - WIRE / 2, y, max(spans[net]) + WIRE / 2, y,
+                  RAIL if net in RAILS else WIRE)
 
-    # vx leaves the comparator's input pair along Metal5 to the network's edge
-    vx_x, vx_y = 24.6, comparator_y + 18.62
-    stack(core, vx_x, vx_y, "Metal2", "Metal5")
-    draw.wire(core, "Metal5", LEFT, vx_y, vx_x + WIRE / 2, vx_y, WIRE)
+    # vx leaves the comparator's input pair along Metal5 to the far edge
+    point = at_comparator * db.DPoint(*VX)
+    right = comparator_box.right + 1.0
+    stack(core, point.x, point.y, "Metal2", "Metal5")
+    draw.wire(core, "Metal5", point.x - WIRE / 2, point.y, right, point.y, WIRE)
 
     # pins
-    draw.pin(core, "Metal5", LEFT + 0.15, vx_y, "vx")
+    draw.pin(core, "Metal5", right - 0.15, point.y, "vx")
     for net in sorted(LEFT_PINS):
         draw.pin(core, "Metal5", LEFT + 0.15, ys[net], net)
     for net, x in bottom_pins:
