@@ -13,7 +13,7 @@ DRAWN := cbsc_core cbsc_comparator cbsc_control cbsc_replica cbsc_finegate cbsc_
 DRAWN_NETLISTS := $(addprefix build/drawn/,$(addsuffix .spice,$(DRAWN)))
 GDS := $(addprefix build/gds/,$(addsuffix .gds,cbsc_core cbsc_comparator cbsc_control cbsc_sources))
 
-.PHONY: all netlist gds venv test scripts signoff step montecarlo crossings lock clean
+.PHONY: all netlist gds plot venv test scripts signoff step montecarlo crossings lock clean
 
 all: netlist gds
 
@@ -31,7 +31,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # wiring stands for the leaves' wire estimates, so their lines are left out.
 build/drawn/cbsc_core.spice: netlist/cbsc_core.spice
 	@mkdir -p $(@D)
-	cp $< $@
+	grep -v cparasitic $< > $@
 
 build/drawn/%.spice: build/cells/%.spice
 	@mkdir -p $(@D)
@@ -41,6 +41,10 @@ gds: $(GDS)
 
 build/gds/cbsc_%.gds: $(wildcard layout/*.py) $(VENV)/.done
 	$(PYTHON) -m layout.$* $@
+
+# the README's picture of the core; committed, not part of CI
+plot: gds
+	$(PYTHON) -m layout.plot build/gds/cbsc_core.gds doc/core_layout.png 900
 
 venv: $(VENV)/.done
 
@@ -52,7 +56,9 @@ $(VENV)/.done: requirements.txt
 scripts: venv
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core first, then the filter
 test: netlist gds scripts
+	signoff run signoff/cbsc_core.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # step response at typical: gain and cutoff
