@@ -13,7 +13,7 @@ DRAWN := cbsc_core cbsc_comparator cbsc_control cbsc_replica cbsc_finegate cbsc_
 DRAWN_NETLISTS := $(addprefix build/drawn/,$(addsuffix .spice,$(DRAWN)))
 GDS := $(addprefix build/gds/,$(addsuffix .gds,cbsc_core cbsc_comparator cbsc_control cbsc_sources))
 
-.PHONY: all netlist gds plot venv test scripts signoff step montecarlo crossings lock clean
+.PHONY: all netlist gds plot rules venv test scripts signoff step montecarlo crossings lock clean
 
 all: netlist gds
 
@@ -56,8 +56,13 @@ $(VENV)/.done: requirements.txt
 scripts: venv
 	$(PYTHON) -m pytest -q tests
 
+# LU.b and the wide-metal spacings, which the kit's deck does not check in full, and the input pair's centroid
+rules: gds venv
+	$(PYTHON) -m layout.rules build/gds/cbsc_core.gds
+	$(PYTHON) -m layout.rules build/gds/cbsc_comparator.gds --pair XM1A XM1B
+
 # the drawn core first, then the filter
-test: netlist gds scripts
+test: netlist gds scripts rules
 	signoff run signoff/cbsc_core.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 

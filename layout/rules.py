@@ -203,7 +203,7 @@ def main(argv=None):
                   f"{args.pair[1]} at ({b.x:.3f}, {b.y:.3f}) um, over {args.tolerance:g} um apart")
         print(f"centroid_offset_um = {offset:.4f}")
         print(f"centroid_violations = {int(offset > args.tolerance)}")
-    return 0
+    return int(bool(latchup or spacing or (args.pair and offset > args.tolerance)))
 
 
 if __name__ == "__main__":

@@ -247,12 +247,19 @@ def test_command_clean_layout(tmp_path, capsys):
 def test_command_reports_violations(tmp_path, capsys):
     shapes = tie() + n_active(26) + pair("Metal2", 0.5, 0.2)
     code, out, _ = run(capsys, draw(tmp_path, shapes, halves("AABB")), "--pair", "XM1A", "XM1B")
-    assert code == 0
+    assert code == 1
     assert figures(out) == {"lu_b_violations": "1", "wide_space_violations": "1",
                             "centroid_offset_um": "6.0000", "centroid_violations": "1"}
     assert "LU.b: n+ active" in out
     assert "M2.e: space under 0.24 um" in out
     assert "centroid: XM1A at" in out
+
+
+def test_command_fails_on_centroid_alone(tmp_path, capsys):
+    shapes = tie() + n_active(16) + pair("Metal1", 0.5, 0.22)
+    code, out, _ = run(capsys, draw(tmp_path, shapes, halves("AABB")), "--pair", "XM1A", "XM1B")
+    assert code == 1
+    assert figures(out)["centroid_violations"] == "1"
 
 
 def test_command_missing_file_fails(tmp_path, capsys):
