@@ -53,7 +53,7 @@ C {lab_pin.sym} 280 420 0 1 {name=l9 lab=onb}
 
 T {REPLICA DELAY} 100 480 0 0 0.5 0.5 {}
 C {cbsc_replica.sym} 200 620 0 0 {name=xreplica}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 400 640 0 0 {name=xrdy VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2b_2.sym} 400 640 0 0 {name=xrdy VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 100 620 0 0 {name=l10 lab=phi2}
 N 100 620 120 620 {lab=phi2}
 N 120 620 140 620 {lab=phi2}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 720 60 0 0 {name=l18 lab=dnb}
 N 720 60 740 60 {lab=dnb}
 N 860 0 980 0 {lab=sub}
 C {lab_wire.sym} 920 0 0 0 {name=l19 lab=sub}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1040 20 0 0 {name=xup VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1040 160 0 0 {name=xupb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1040 20 0 0 {name=xup VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1040 160 0 0 {name=xupb VDD=vdd VSS=vss prefix=sg13g2_ }
 N 1100 20 1120 20 {lab=up}
 N 1120 20 1180 20 {lab=up}
 C {lab_pin.sym} 1180 20 0 1 {name=l20 lab=up}
@@ -115,8 +115,8 @@ C {lab_pin.sym} 720 420 0 0 {name=l26 lab=upb}
 N 720 420 740 420 {lab=upb}
 N 860 360 980 360 {lab=sdb}
 C {lab_wire.sym} 920 360 0 0 {name=l27 lab=sdb}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1040 380 0 0 {name=xdn VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1040 520 0 0 {name=xdnb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1040 380 0 0 {name=xdn VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1040 520 0 0 {name=xdnb VDD=vdd VSS=vss prefix=sg13g2_ }
 N 1100 380 1120 380 {lab=dn}
 N 1120 380 1180 380 {lab=dn}
 C {lab_pin.sym} 1180 380 0 1 {name=l28 lab=dn}
@@ -150,8 +150,8 @@ C {lab_pin.sym} 1300 80 0 0 {name=l34 lab=outn}
 N 1300 80 1320 80 {lab=outn}
 N 1480 20 1560 20 {lab=crb}
 C {lab_wire.sym} 1520 20 0 0 {name=l35 lab=crb}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1620 40 0 0 {name=xcc VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1620 180 0 0 {name=xccb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1620 40 0 0 {name=xcc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1620 180 0 0 {name=xccb VDD=vdd VSS=vss prefix=sg13g2_ }
 N 1680 40 1700 40 {lab=cc}
 N 1700 40 1760 40 {lab=cc}
 C {lab_pin.sym} 1760 40 0 1 {name=l36 lab=cc}
@@ -248,28 +248,29 @@ C {lab_pin.sym} 2520 20 0 1 {name=l62 lab=s}
 
 T {E2 from the latch complements,
 low while phi1 clears the latches} 2360 380 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2300 200 0 0 {name=xe1u VDD=vdd VSS=vss prefix=sg13g2_ }
+T {x2 for the wire out to the sources} 2360 620 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 2300 200 0 0 {name=xe1u VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 2220 180 0 0 {name=l63 lab=cc}
 N 2220 180 2240 180 {lab=cc}
 C {lab_pin.sym} 2220 220 0 0 {name=l64 lab=upb}
 N 2220 220 2240 220 {lab=upb}
 N 2360 200 2400 200 {lab=e1u}
 C {lab_pin.sym} 2400 200 0 1 {name=l65 lab=e1u}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2300 300 0 0 {name=xe1d VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 2300 300 0 0 {name=xe1d VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 2220 280 0 0 {name=l66 lab=cc}
 N 2220 280 2240 280 {lab=cc}
 C {lab_pin.sym} 2220 320 0 0 {name=l67 lab=dnb}
 N 2220 320 2240 320 {lab=dnb}
 N 2360 300 2400 300 {lab=e1d}
 C {lab_pin.sym} 2400 300 0 1 {name=l68 lab=e1d}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2300 460 0 0 {name=xe2d VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 2300 460 0 0 {name=xe2d VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 2220 440 0 0 {name=l69 lab=upb}
 N 2220 440 2240 440 {lab=upb}
 C {lab_pin.sym} 2220 480 0 0 {name=l70 lab=ccb}
 N 2220 480 2240 480 {lab=ccb}
 N 2360 460 2400 460 {lab=e2d}
 C {lab_pin.sym} 2400 460 0 1 {name=l71 lab=e2d}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2300 560 0 0 {name=xe2u VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 2300 560 0 0 {name=xe2u VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 2220 540 0 0 {name=l72 lab=dnb}
 N 2220 540 2240 540 {lab=dnb}
 C {lab_pin.sym} 2220 580 0 0 {name=l73 lab=ccb}

@@ -111,6 +111,79 @@ Simulation cost of the drawn control
    comparator had flipped on the phi2 step of vx and before the direction was stored. The benches
    keep the 0.1 ns limit until the fast corner runs through.
 
+Drawn control too slow on its wiring
+   With the control drawn, the core bench at slow (signoff sim of signoff/cbsc_core.toml, core
+   bench, extracted core) gave 48.0 ns for the down transfer and 47.5 ns for the up one, against
+   31.5 ns from the schematic. The down transfer had not finished, and S fell with phi2d. The
+   cause was the control's wiring on x1 gates. Its internal nets carried 10 to 25 fF of wire (up
+   25 fF, dnb and upb 19.5 fF) and its outputs 21 to 29 fF. With the control's wiring capacitors
+   taken out of the extracted netlist, the direction was stored 1.9 ns sooner and the
+   comparator-to-E1 delay fell from 0.9 to 0.4 ns.
+
+   We changed three things, with no change of logic:
+
+   - The latches and the E gates are x2 cells: xup, xupb, xdn, xdnb, xcc and xccb are nand2_2, the
+     four E gates are nor2_2, and xrdy is nor2b_2. The schematic keeps 164 transistors. The
+     extraction splits each two-finger device, so the extracted core has 503 MOS instead of 459.
+   - The direction latches and the gates on outp and outn sit at the left of the two rows, over the
+     fine gate and next to the comparator's drops. The fine gate's PMOS sits beside its NMOS, and
+     the replica's receiver follows them, under xrdy. The replica RC and its receiver are unchanged.
+   - The control is 4 um wider, so the sources moved 4 um right. outp and outn now rise to the
+     main channel 3.3 um apart with vss between them. At 0.65 um apart, in a first try, they
+     coupled by 14 fF.
+
+   Extracted wire, before and after, in fF:
+
+   ===========  ======  =====
+   Net          Before  After
+   ===========  ======  =====
+   outp         28.0    26.1
+   outn         27.7    23.0
+   up           25.2    12.2
+   upb          19.5    14.0
+   dnb          19.6    17.9
+   sdb          14.1    4.0
+   rcb          7.2     3.3
+   sfb          14.6    16.7
+   dir          8.8     12.2
+   ===========  ======  =====
+
+   The same run at slow, in ns after phi2 rises:
+
+   ================================  ==============  ==============
+   Event                             Down, before    Down, after
+   ================================  ==============  ==============
+   E1 rise (direction stored)        6.25            5.27
+   S rise                            6.46            5.62
+   coarse crossing (outn rise)       28.56           27.61
+   E1 fall                           29.27           28.16
+   E2 rise                           29.63           28.40
+   S fall                            48.04 (forced)  46.19
+   ================================  ==============  ==============
+
+   ================================  ==============  ==============
+   Event                             Up, before      Up, after
+   ================================  ==============  ==============
+   E1 rise (direction stored)        6.18            5.24
+   S rise                            6.35            5.56
+   coarse crossing (outp rise)       26.00           25.01
+   E1 fall                           26.74           25.60
+   E2 rise                           27.11           25.84
+   fine crossing (outp fall)         46.58           43.56
+   S fall                            47.49           44.40
+   ================================  ==============  ==============
+
+   The comparator-to-E1 delay fell from 0.71 and 0.74 ns to 0.55 and 0.59 ns. The fine end (outp
+   to S) fell from 0.91 to 0.84 ns. The worst transfer of the core bench is now 46.2 ns at slow,
+   38.3 ns at typical and 34.8 ns at fast, against 48.0, 40.0 and 36.0 ns before. The 40 ns limit
+   is still missed at slow.
+
+   The rest of the control's delay is in three places:
+
+   - xcrb (a22oi_1, which has no x2) takes 0.3 ns from outp to crb.
+   - sfb still crosses both rows to xsb and xfsetb (16.7 fF).
+   - S rises about 0.3 ns after E1, through xdir and the four-input xsb.
+
 Held-output step at phi2's fall
    vout stepped by +6 to +12 mV at typical and up to +16 mV at fast when phi2 fell, nearly in
    proportion to vout, and kept the step into the next phi2, so falling transfers ran longer than

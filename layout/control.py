@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from collections import defaultdict
@@ -21,71 +22,83 @@ OUTPUTS = {"en1", "en23", "e1u", "e2u", "e1d", "e2d", "s", "late"}
 # STANDARD-CELL ROWS
 # Each entry is an instance, its kit cell and the nets on its pins. A pin leaves for the channel on
 # the side of the rail nearer to it, so two pins one above the other never share a strap's column.
+# The direction latches and the gates on outp and outn sit at the left, over the fine gate and next
+# to the comparator's drops. The E gates stay clear of the capacitor, whose plate would block their
+# drops.
 
 ROW_A = [
-    ("xc1b", "inv_1", {"Y": "c1b", "A": "phi1"}),
-    ("xc2x", "dlygate4sd3_1", {"X": "c2x", "A": "phi2"}),
-    ("xc2d", "or2_1", {"X": "c2d", "A": "phi2", "B": "c2x"}),
-    ("xarb", "nor2_1", {"Y": "arb", "A": "phi1", "B": "ar"}),
-    ("xar", "nor2_1", {"Y": "ar", "A": "rdy", "B": "arb"}),
-    ("xenx", "nor2_1", {"Y": "enx", "A": "ar", "B": "c2d"}),
-    ("xen1", "nor2_1", {"Y": "en1", "A": "enx", "B": "phi1"}),
-    ("xeny", "a21oi_1", {"Y": "eny", "A1": "ffb", "A2": "c2d", "B1": "ar"}),
-    ("xen23", "nor2_2", {"Y": "en23", "A": "eny", "B": "phi1"}),
-    ("xrdy", "nor2b_1", {"Y": "rdy", "A": "rcb", "B_N": "phi2"}),
     ("xopb", "inv_1", {"Y": "opb", "A": "outp"}),
     ("xsub", "nand4_1", {"Y": "sub", "A": "rdy", "B": "outn", "C": "opb", "D": "dnb"}),
-    ("xup", "nand2_1", {"Y": "up", "A": "sub", "B": "upb"}),
-    ("xupb", "nand2_1", {"Y": "upb", "A": "up", "B": "c1b"}),
+    ("xup", "nand2_2", {"Y": "up", "A": "sub", "B": "upb"}),
+    ("xupb", "nand2_2", {"Y": "upb", "A": "up", "B": "c1b"}),
     ("xsdb", "nand4_1", {"Y": "sdb", "A": "rdy", "B": "outp", "C": "onb", "D": "upb"}),
     ("xonb", "inv_1", {"Y": "onb", "A": "outn"}),
+    ("xdir", "nand2_1", {"Y": "dir", "A": "upb", "B": "dnb"}),
+    ("xen1", "nor2_1", {"Y": "en1", "A": "enx", "B": "phi1"}),
+    ("xen23", "nor2_2", {"Y": "en23", "A": "eny", "B": "phi1"}),
+    ("xrdy", "nor2b_2", {"Y": "rdy", "A": "rcb", "B_N": "phi2"}),
+    ("xar", "nor2_1", {"Y": "ar", "A": "rdy", "B": "arb"}),
+    ("xarb", "nor2_1", {"Y": "arb", "A": "phi1", "B": "ar"}),
+    ("xenx", "nor2_1", {"Y": "enx", "A": "ar", "B": "c2d"}),
+    ("xeny", "a21oi_1", {"Y": "eny", "A1": "ffb", "A2": "c2d", "B1": "ar"}),
+    ("xc2d", "or2_1", {"X": "c2d", "A": "phi2", "B": "c2x"}),
+    ("xc2x", "dlygate4sd3_1", {"X": "c2x", "A": "phi2"}),
+    ("xc1b", "inv_1", {"Y": "c1b", "A": "phi1"}),
 ]
 
 ROW_B = [
-    ("xdn", "nand2_1", {"Y": "dn", "A": "sdb", "B": "dnb"}),
-    ("xdnb", "nand2_1", {"Y": "dnb", "A": "dn", "B": "c1b"}),
+    ("xdn", "nand2_2", {"Y": "dn", "A": "sdb", "B": "dnb"}),
+    ("xdnb", "nand2_2", {"Y": "dnb", "A": "dn", "B": "c1b"}),
     ("xcrb", "a22oi_1", {"Y": "crb", "A1": "outp", "A2": "up", "B1": "dn", "B2": "outn"}),
-    ("xcc", "nand2_1", {"Y": "cc", "A": "crb", "B": "ccb"}),
-    ("xccb", "nand2_1", {"Y": "ccb", "A": "cc", "B": "c1b"}),
-    ("xe1u", "nor2_1", {"Y": "e1u", "A": "cc", "B": "upb"}),
-    ("xe1d", "nor2_1", {"Y": "e1d", "A": "cc", "B": "dnb"}),
-    ("xe2d", "nor2_1", {"Y": "e2d", "A": "upb", "B": "ccb"}),
-    ("xe2u", "nor2_1", {"Y": "e2u", "A": "dnb", "B": "ccb"}),
-    ("xdir", "nand2_1", {"Y": "dir", "A": "upb", "B": "dnb"}),
-    ("xfclb", "nand2b_1", {"Y": "fclb", "A_N": "dir", "B": "phi2"}),
+    ("xcc", "nand2_2", {"Y": "cc", "A": "crb", "B": "ccb"}),
+    ("xccb", "nand2_2", {"Y": "ccb", "A": "cc", "B": "c1b"}),
+    ("xe1u", "nor2_2", {"Y": "e1u", "A": "cc", "B": "upb"}),
+    ("xe1d", "nor2_2", {"Y": "e1d", "A": "cc", "B": "dnb"}),
+    ("xe2d", "nor2_2", {"Y": "e2d", "A": "upb", "B": "ccb"}),
+    ("xe2u", "nor2_2", {"Y": "e2u", "A": "dnb", "B": "ccb"}),
+    ("xsb", "nand4_1", {"Y": "sb", "A": "sfb", "B": "dir", "C": "ffb", "D": "c2d"}),
+    ("xs", "inv_2", {"Y": "s", "A": "sb"}),
     ("xfsetb", "nand2b_1", {"Y": "fsetb", "A_N": "sfb", "B": "phi2"}),
+    ("xfclb", "nand2b_1", {"Y": "fclb", "A_N": "dir", "B": "phi2"}),
     ("xff", "nand2_1", {"Y": "ff", "A": "fsetb", "B": "ffb"}),
     ("xffb", "nand2_1", {"Y": "ffb", "A": "ff", "B": "fclb"}),
     ("xlate", "inv_1", {"Y": "late", "A": "ff"}),
-    ("xsb", "nand4_1", {"Y": "sb", "A": "sfb", "B": "dir", "C": "ffb", "D": "c2d"}),
-    ("xs", "inv_2", {"Y": "s", "A": "sb"}),
 ]
 
 # OWN LEAVES
-# The fine gate (xsfb) and the replica's receiver as single MOS, gates up and stripes down, with
-# the nets of their two stripes; the replica's resistor lies below them and its capacitor beside.
+# The fine gate and the replica's receiver as single MOS, gates up and stripes down, with the nets
+# of their two stripes; the replica's resistor lies below them and its capacitor beside. The fine
+# gate's NMOS and PMOS come first and side by side, since they take the comparator's outputs.
 
-NMOS_ROW = [
-    "ptap",
-    ("xsfb.XM1", "nmos", "1u", "0.13u", 1, "outn", ("sfb", "na")),
-    ("xsfb.XM2", "nmos", "1u", "0.13u", 1, "up", ("na", "n2")),
-    ("xsfb.XM5", "nmos", "1u", "0.13u", 1, "cc", ("vss", "n2")),
-    ("xsfb.XM4", "nmos", "1u", "0.13u", 1, "dn", ("n2", "nb")),
-    ("xsfb.XM3", "nmos", "1u", "0.13u", 1, "outp", ("nb", "sfb")),
-    "ptap",
-    ("xreplica.XM1", "nmos", "0.3u", "0.5u", 1, "rc", ("rcb", "vss")),
-    "ptap",
-]
-PMOS_ROW = [
-    "ntap",
-    ("xsfb.XM10", "pmos", "0.6u", "0.13u", 1, "cc", ("sfb", "vdd")),
-    ("xsfb.XM6", "pmos", "1.2u", "0.13u", 1, "outn", ("vdd", "p1")),
-    ("xsfb.XM7", "pmos", "1.2u", "0.13u", 1, "up", ("p1", "vdd")),
-    ("xsfb.XM8", "pmos", "1.2u", "0.13u", 1, "outp", ("sfb", "p1")),
-    ("xsfb.XM9", "pmos", "1.2u", "0.13u", 1, "dn", ("p1", "sfb")),
-    "ntap",
-    ("xreplica.XM2", "pmos", "0.6u", "0.5u", 1, "rc", ("rcb", "vdd")),
-    "ntap",
+LEAVES = [
+    ("nmos", [
+        "ptap",
+        ("xsfb.XM1", "nmos", "1u", "0.13u", 1, "outn", ("sfb", "na")),
+        ("xsfb.XM2", "nmos", "1u", "0.13u", 1, "up", ("na", "n2")),
+        ("xsfb.XM5", "nmos", "1u", "0.13u", 1, "cc", ("vss", "n2")),
+        ("xsfb.XM4", "nmos", "1u", "0.13u", 1, "dn", ("n2", "nb")),
+        ("xsfb.XM3", "nmos", "1u", "0.13u", 1, "outp", ("nb", "sfb")),
+        "ptap",
+    ]),
+    ("pmos", [
+        "ntap",
+        ("xsfb.XM10", "pmos", "0.6u", "0.13u", 1, "cc", ("sfb", "vdd")),
+        ("xsfb.XM6", "pmos", "1.2u", "0.13u", 1, "outn", ("vdd", "p1")),
+        ("xsfb.XM7", "pmos", "1.2u", "0.13u", 1, "up", ("p1", "vdd")),
+        ("xsfb.XM8", "pmos", "1.2u", "0.13u", 1, "outp", ("sfb", "p1")),
+        ("xsfb.XM9", "pmos", "1.2u", "0.13u", 1, "dn", ("p1", "sfb")),
+        "ntap",
+    ]),
+    ("nmos", [
+        "ptap",
+        ("xreplica.XM1", "nmos", "0.3u", "0.5u", 1, "rc", ("rcb", "vss")),
+        "ptap",
+    ]),
+    ("pmos", [
+        "ntap",
+        ("xreplica.XM2", "pmos", "0.6u", "0.5u", 1, "rc", ("rcb", "vdd")),
+        "ntap",
+    ]),
 ]
 RESISTOR = ("xreplica.XR1", "0.5u", "35u", "phi2", "rc")
 CAPACITOR = ("xreplica.XC1", "11.5u", "11.5u")
@@ -95,48 +108,44 @@ CAPACITOR = ("xreplica.XC1", "11.5u", "11.5u")
 
 CHANNELS = {
     "bottom": [
-        ["vss", "vdd", "rc"],
-        ["phi2", "na", "nb", "rcb"],
-        ["sfb"],
+        ["phi2", "rc", "na", "nb", "vdd"],
+        ["vss"],
+        ["sfb", "rcb"],
         ["n2", "p1"],
     ],
     "low": [
-        ["phi1", "dnb", "upb"],
-        ["up", "onb"],
-        ["outp"],
-        ["cc", "eny", "sub", "c1b"],
-        ["dn"],
-        ["arb", "enx", "ffb", "rcb"],
-        ["ar"],
-        ["rc"],
-        ["outn"],
-        ["phi2", "opb"],
+        ["cc", "rc"],
+        ["dn", "rcb"],
+        ["up", "ar"],
+        ["outp", "arb", "c2d"],
+        ["phi2"],
+        ["outn", "ffb"],
+        ["opb", "enx", "eny"],
+        ["c1b", "onb", "phi1"],
         ["vss"],
+        ["dnb"],
         ["rdy"],
-        ["c2d"],
+        ["upb"],
     ],
     "middle": [
-        ["c1b", "sb", "sdb"],
-        ["dn", "c2d", "en1", "eny", "en23", "rdy", "opb", "sub", "upb", "onb"],
+        ["opb", "sub", "c1b"],
+        ["up", "onb", "dir", "enx", "c2d"],
+        ["sdb", "en1", "eny", "c2x"],
+        ["ar"],
+        ["arb", "en23"],
         ["vdd"],
-        ["outn", "cc", "arb", "ar", "enx", "e2d", "ffb", "up", "late"],
-        ["dnb"],
-        ["c2x", "ccb", "e1u", "e1d", "e2u", "dir", "ff"],
-        ["crb"],
+        ["dn", "outn", "cc", "e1u", "e1d", "e2d", "e2u", "sb", "ff", "late"],
+        ["crb", "ffb"],
     ],
     "top": [
-        ["dnb", "sfb", "s"],
-        ["vss", "sb"],
-        ["sdb"],
-        ["c1b", "upb"],
-        ["dn", "crb", "c2d"],
-        ["outp", "up"],
-        ["ccb", "dir"],
-        ["cc", "phi2", "fsetb"],
-        ["fclb"],
-        ["ffb"],
-        ["ff"],
-        ["late"],
+        ["dnb", "c2d", "fclb", "late"],
+        ["vss", "ff"],
+        ["dn", "up", "sfb", "fsetb"],
+        ["c1b", "dir"],
+        ["ccb", "ffb"],
+        ["upb", "sb", "phi2"],
+        ["cc", "s"],
+        ["outp"],
     ],
 }
 
@@ -162,9 +171,9 @@ class Channel:
         self.spans[net].append(x)
 
     def extent(self, net):
-        # at least 0.7 um long, for the Metal3 minimum area
+        # at least 0.7 um long, for the Metal3 minimum area, and on the 5 nm grid
         left, right = min(self.spans[net]), max(self.spans[net])
-        end = max(0.2, (0.7 - (right - left)) / 2)
+        end = max(0.2, math.ceil((0.7 - (right - left)) / 2 / 0.005 - 1e-6) * 0.005)
         return left - end, right + end
 
     def segments(self):
@@ -302,9 +311,10 @@ def rail_terminals(net, left, right, y, side, terminals, every=8.0):
 # LEAVES
 
 def place_leaves(cell, x, y):
-    """The fine gate and the replica's MOS in one row, NMOS first. Returns terminals and the row's top."""
+    """The fine gate and the replica's MOS in one row. Returns terminals and the row's top."""
     terminals, top = [], y
-    for items, gap in ((NMOS_ROW, 0.6), (PMOS_ROW, 0.7)):
+    for kind, items in LEAVES:
+        gap = 0.7 if kind == "pmos" else 0.6
         well_left = x
         for item in items:
             if isinstance(item, str):
@@ -323,7 +333,7 @@ def place_leaves(cell, x, y):
             terminals += found
             top = max(top, y + height)
             x += width + gap
-        if items is PMOS_ROW:
+        if kind == "pmos":
             draw.box(cell, "NWell", well_left - 0.4, y - 0.55, x - gap + 0.4, top + 0.31)
         x += 1.5
     return terminals, top
@@ -385,6 +395,7 @@ def link(cell, channels):
     lines = []
     for net in sorted({net for channel in channels for net in channel.spans}):
         used = [channel for channel in channels if net in channel.spans]
+        landed = []
         for lower, upper in zip(used, used[1:]):
             def added(x):
                 return sum(max(min(channel.spans[net]) - x, x - max(channel.spans[net]), 0) for channel in (lower, upper))
@@ -392,9 +403,13 @@ def link(cell, channels):
             def clear(x):
                 return not clashes(lines + [(net, x, lower.y[net] - 0.145, upper.y[net] + 0.145)], "Metal4")
 
-            x = next((x for x in sorted(lower.spans[net] + upper.spans[net], key=added) if clear(x)), None)
+            # A link that lands where the one below it landed shares its via, since two vias a few
+            # nanometres apart merge into one cut of the wrong size.
+            order = sorted(lower.spans[net] + upper.spans[net], key=lambda x: (added(x), x not in landed))
+            x = next((x for x in order if clear(x)), None)
             if x is None:
                 raise ValueError(f"no clear place for a link of {net}")
+            landed.append(x)
             lower.spans[net].append(x)
             upper.spans[net].append(x)
             lines.append((net, x, lower.y[net] - 0.145, upper.y[net] + 0.145))

@@ -21,7 +21,7 @@ STEP = 0.6         # control's edge to its change from Metal5 to Metal4
 # nets that time a transfer stay short. The comparator is mirrored to bring its outputs over the
 # control and its input to the far edge, away from them.
 
-SOURCES_X = 40.0
+SOURCES_X = 44.0       # 2 um clear of the control
 CONTROL_TOP = 41.0
 
 # CHANNELS
@@ -67,22 +67,23 @@ COMPARATOR_DROPS = [
 VX = (24.6, 18.62)   # on the input pair's inp track
 
 # The control's own Metal4 fills its area, so its drops rise on Metal5 and turn to Metal4 above
-# it. en1 jogs left to clear e2d, to an x in the core, as the control lies at x = 0.
+# it. outp and outn rise side by side to the main channel, so vss rises between them: 0.65 um apart
+# they coupled by 14 fF.
 CONTROL_DROPS = [
-    ("outn", 1.785, 9.25, "Metal3", "channel"),
-    ("outp", 4.245, 6.25, "Metal3", "channel"),
-    ("vss", 6.5, 23.91, "Metal3", "channel"),
-    ("vdd", 8.3, 18.535, "Metal2", "channel"),
-    ("e1u", 11.97, 18.33, "Metal3", "channel"),
-    ("e1d", 13.89, 18.33, "Metal3", "channel"),
-    ("en1", 15.43, 16.33, "Metal3", "channel", 14.65),
-    ("e2d", 15.76, 17.33, "Metal3", "channel"),
-    ("e2u", 17.78, 18.33, "Metal3", "channel"),
-    ("en23", 20.275, 16.33, "Metal3", "channel"),
-    ("late", 29.77, 28.91, "Metal3", "channel"),
-    ("s", 34.3, 23.41, "Metal3", "channel"),
-    ("phi2", 0.83, 1.5, "Metal3", "bottom"),
-    ("phi1", 1.77, 5.25, "Metal3", "bottom"),
+    ("outn", 1.85, 7.75, "Metal3", "channel"),
+    ("vss", 2.9, 23.91, "Metal3", "channel"),
+    ("outp", 5.17, 6.75, "Metal3", "channel"),
+    ("vdd", 10.3, 17.83, "Metal3", "channel"),
+    ("e1u", 16.44, 18.33, "Metal3", "channel"),
+    ("en1", 17.73, 16.33, "Metal3", "channel"),
+    ("e1d", 19.1, 18.33, "Metal3", "channel"),
+    ("en23", 20.28, 17.33, "Metal3", "channel"),
+    ("e2d", 22.1, 18.33, "Metal3", "channel"),
+    ("e2u", 24.98, 18.33, "Metal3", "channel"),
+    ("s", 30.03, 26.41, "Metal3", "channel"),
+    ("late", 40.33, 23.41, "Metal3", "channel"),
+    ("phi2", 3.4, 7.25, "Metal3", "bottom"),
+    ("phi1", 18.2, 8.75, "Metal3", "bottom"),
 ]
 
 LAYERS = ["Metal2", "Metal3", "Metal4", "Metal5"]
@@ -159,13 +160,10 @@ def draw_core(core):
                 bottom_pins.append((net, x))
 
     # control: Metal5 out of the leaf, Metal4 beyond it
-    for net, x, y, layer, route, *jog in CONTROL_DROPS:
+    for net, x, y, layer, route in CONTROL_DROPS:
         point = at_control * db.DPoint(x, y)
         x, y = point.x, point.y
         stack(core, x, y, layer, "Metal5")
-        if jog:
-            draw.wire(core, "Metal5", x, y, jog[0], y, WIRE)
-            x = jog[0]
         turn = control_box.top + STEP if route == "channel" else control_box.bottom - STEP
         draw.wire(core, "Metal5", x, y, x, turn, WIRE)
         draw.via(core, x, turn, "Metal4", "Metal5")

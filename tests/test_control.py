@@ -113,7 +113,8 @@ def test_control_devices(drawn):
         kind = declaration.name() if declaration else instance.cell.name
         kinds[kind] = kinds.get(kind, 0) + 1
     assert sum(count for kind, count in kinds.items() if kind.startswith("sg13g2_")) == 33
-    assert kinds["sg13g2_nand2_1"] == 9 and kinds["sg13g2_nor2_1"] == 8
+    assert kinds["sg13g2_nand2_1"] == 3 and kinds["sg13g2_nand2_2"] == 6
+    assert kinds["sg13g2_nor2_1"] == 4 and kinds["sg13g2_nor2_2"] == 5 and kinds["sg13g2_nor2b_2"] == 1
     assert kinds["nmos"] == 6 and kinds["pmos"] == 6
     assert kinds["rppd"] == 1 and kinds["cmim"] == 1
 
