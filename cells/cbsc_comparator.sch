@@ -131,8 +131,8 @@ N 1480 -250 1480 -210 {lab=a2n}
 N 1380 -40 1540 -40 {lab=a2p}
 N 1540 -40 1540 0 {lab=a2p}
 N 1540 0 1560 0 {lab=a2p}
-C {sg13g2_pr/rppd.sym} 900 -320 0 0 {name=R2A model=rppd spiceprefix=X w=0.5u l=47.81u b=0 m=1 body=vss}
-C {sg13g2_pr/rppd.sym} 1380 -420 0 1 {name=R2B model=rppd spiceprefix=X w=0.5u l=47.81u b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 900 -320 0 0 {name=R2A model=rppd spiceprefix=X w=0.5u l=7.36u b=5 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1380 -420 0 1 {name=R2B model=rppd spiceprefix=X w=0.5u l=7.36u b=5 m=1 body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M2A model=sg13_lv_nmos spiceprefix=X l=0.13u w=6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=M2B model=sg13_lv_nmos spiceprefix=X l=0.13u w=6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -130 0 1 {name=N2B model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.6u ng=1 m=1}
@@ -191,8 +191,8 @@ N 2180 -250 2180 -210 {lab=a3n}
 N 2080 -40 2380 -40 {lab=a3p}
 N 2380 -40 2380 0 {lab=a3p}
 N 2380 0 2400 0 {lab=a3p}
-C {sg13g2_pr/rppd.sym} 1600 -320 0 0 {name=R3A model=rppd spiceprefix=X w=0.5u l=47.81u b=0 m=1 body=vss}
-C {sg13g2_pr/rppd.sym} 2080 -420 0 1 {name=R3B model=rppd spiceprefix=X w=0.5u l=47.81u b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1600 -320 0 0 {name=R3A model=rppd spiceprefix=X w=0.5u l=7.36u b=5 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 2080 -420 0 1 {name=R3B model=rppd spiceprefix=X w=0.5u l=7.36u b=5 m=1 body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 0 0 0 {name=M3A model=sg13_lv_nmos spiceprefix=X l=0.13u w=6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 0 0 0 {name=M3B model=sg13_lv_nmos spiceprefix=X l=0.13u w=6u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -130 0 1 {name=N3B model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.6u ng=1 m=1}

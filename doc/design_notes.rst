@@ -337,6 +337,45 @@ Internal delay targets missed
    of the later stages bought only 0.3 ns. The 3 ns limit is met, and the longer retrace is carried
    by the transfer-time margin.
 
+Stage-node wiring of the drawn comparator
+   The first drawn comparator was a strip 167 um long, with each later stage's load resistors laid
+   straight (47.81 um) on two lines above the stages. Every stage output ran from its resistor head
+   across a whole stage pitch of 37 um to the next stage's gates, at 0.5 um pitch beside the supply
+   and beside its own complement. With the extracted comparator (signoff sim, Magic capacitance
+   only) the delay at slow was 3.17 ns against the specification's 3 ns, where the schematic gave
+   2.13 ns.
+
+   The later stages are now columns. R2A, R2B, R3A and R3B are bent five times (l = 7.36 um a
+   segment, so the model's effective length is 47.795 um against 47.81 um) and stand upright, each
+   pair side by side over its own stage with the output heads inside. The stage devices sit at the
+   left of their column, next to the previous stage's heads, and the level converter's PMOS row
+   moves over the converter with its own channel. The middle channel keeps every n output at least
+   one slot from its p complement and from the gate input of the opposite swing, with the supply
+   tracks between, and the stripes of neighbouring devices in a stage face stripes of the same net.
+   The threshold resistor moves to a third line over the first stage. The comparator is now
+   74.7 x 34.7 um.
+
+   Wiring capacitance in fF, the sum of every capacitor on the net in the extracted netlist:
+
+   ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+   Layout  a1n     a1p     a2n     a2p     a3n     a3p     ld      yp      enb
+   ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+   strip   10.9    9.8     13.6    13.6    12.7    10.1    12.9    9.4     19.2
+   columns 8.3     8.2     6.3     5.6     6.7     5.1     4.9     4.6     9.5
+   ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+   Comparator bench, extracted comparator, delay_ns (the worst of the four ramps) in ns:
+
+   ========  ======  =======  ======
+   Layout    slow    typical  fast
+   ========  ======  =======  ======
+   strip     3.17    2.97     3.04
+   columns   2.69    2.54     2.64
+   ========  ======  =======  ======
+
+   The first stage keeps its straight, cross-coupled halves, so a1n and a1p still run about 18 um
+   from the heads to the second stage.
+
 Sources
 -------
 

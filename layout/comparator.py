@@ -14,37 +14,37 @@ LINK = 0.26       # Metal3 link width
 GAP = 0.6         # active to active between devices in a row
 PMOS_GAP = 0.7    # keeps the PMOS implants 0.31 um apart
 GATE = 0.32       # gate contact centre beyond the active edge
-LINE_PITCH = 1.8  # between the two resistor lines
+LINE_PITCH = 1.8  # between the first stage's resistor lines
 MARGIN = 0.6      # device edge to the nearest track
 
 PORTS = ["vdd", "vss", "inp", "inn", "vth", "en1", "en23", "vbn", "outp", "outn"]
 
 # DEVICES
 # A row lists from the left a MOS (name, model, w, l, ng, gate, and the nets of its first two
-# stripes, which alternate across the fingers), a resistor (name, w, l, left and right head), a tap,
-# a jump to an offset from a tail's x, or a jump to an x from the row's start.
+# stripes, which alternate across the fingers), a resistor (name, w, l, the bends if it is bent, left
+# and right head), a tap, a jump to an offset from a tail's x, or a jump to an x from the row's start.
 
-# Each tail group keeps the x of the stage it feeds, so the rows above need no shift.
+# Each stage is a column: its tail group in the tail row, its devices in the signal row and its load
+# pair on the lines above, so that a stage's output runs only to the next column.
 TAIL_ROW = [
     "ptap",
     ("XT1", "nmos", "28u", "1u", 4, "vbn", ("vss", "t1")),
     ("XS1", "nmos", "4u", "0.13u", 1, "en1", ("t1", "s1")),
-    42.33,
+    31.4,
     "ptap",
     ("XT2", "nmos", "24u", "1u", 4, "vbn", ("vss", "t2")),
     ("XS2", "nmos", "4u", "0.13u", 1, "en23", ("t2", "s2")),
-    79.14,
+    41.2,
     "ptap",
     ("XT3", "nmos", "24u", "1u", 4, "vbn", ("vss", "t3")),
     ("XS3", "nmos", "4u", "0.13u", 1, "en23", ("t3", "s3")),
-    115.95,
+    51.0,
     "ptap",
     ("XTL", "nmos", "24u", "1u", 4, "vbn", ("vss", "tl")),
     ("XSL", "nmos", "4u", "0.13u", 1, "en23", ("tl", "sl")),
-    152.76,
     "ptap",
     ("XTC", "nmos", "12u", "1u", 2, "vbn", ("vss", "tc")),
-    165.0,   # past the output drivers' straps
+    ("XTC", 10.86),   # past the output drivers' straps
     ("XSC", "nmos", "4u", "0.13u", 1, "en23", ("tc", "z")),
     "ptap",
 ]
@@ -55,33 +55,28 @@ SIGNAL_ROW = [
     "ptap",
     # input pair A B B A, mirrored about its centre, with dummies at the ends
     ("XDUM_1", "nmos", "1.75u", "0.13u", 1, "vss", ("vss", "vss")),
-    ("XM1A_1", "nmos", "1.75u", "0.13u", 1, "inp", ("s1", "a1n")),
-    ("XM1B_1", "nmos", "1.75u", "0.13u", 1, "vth", ("a1p", "s1")),
-    ("XM1B_2", "nmos", "1.75u", "0.13u", 1, "vth", ("s1", "a1p")),
-    ("XM1A_2", "nmos", "1.75u", "0.13u", 1, "inp", ("a1n", "s1")),
+    ("XM1A_1", "nmos", "1.75u", "0.13u", 1, "inp", ("a1n", "s1")),
+    ("XM1B_1", "nmos", "1.75u", "0.13u", 1, "vth", ("s1", "a1p")),
+    ("XM1B_2", "nmos", "1.75u", "0.13u", 1, "vth", ("a1p", "s1")),
+    ("XM1A_2", "nmos", "1.75u", "0.13u", 1, "inp", ("s1", "a1n")),
     ("XDUM_2", "nmos", "1.75u", "0.13u", 1, "vss", ("vss", "vss")),
     "ptap",
-    ("XT1", 3.0),
-    "ptap",
-    ("XT2", 14.0),
-    ("XN2A", "nmos", "3.6u", "0.13u", 1, "a1p", ("a2p", "a2p")),
+    ("XT2", -1.48),
+    ("XN2B", "nmos", "3.6u", "0.13u", 1, "a1n", ("a2n", "a2n")),
     ("XM2A", "nmos", "6u", "0.13u", 1, "a1p", ("a2n", "s2")),
     ("XM2B", "nmos", "6u", "0.13u", 1, "a1n", ("s2", "a2p")),
-    ("XN2B", "nmos", "3.6u", "0.13u", 1, "a1n", ("a2n", "a2n")),
-    ("XT2", 22.0),
+    ("XN2A", "nmos", "3.6u", "0.13u", 1, "a1p", ("a2p", "a2p")),
     "ptap",
-    ("XT3", 8.0),
-    ("XN3A", "nmos", "3.6u", "0.13u", 1, "a2p", ("a3p", "a3p")),
+    ("XT3", -1.48),
+    ("XN3B", "nmos", "3.6u", "0.13u", 1, "a2n", ("a3n", "a3n")),
     ("XM3A", "nmos", "6u", "0.13u", 1, "a2p", ("a3n", "s3")),
     ("XM3B", "nmos", "6u", "0.13u", 1, "a2n", ("s3", "a3p")),
-    ("XN3B", "nmos", "3.6u", "0.13u", 1, "a2n", ("a3n", "a3n")),
-    ("XT3", 22.0),
+    ("XN3A", "nmos", "3.6u", "0.13u", 1, "a2p", ("a3p", "a3p")),
     "ptap",
-    ("XTL", 8.0),
+    ("XTL", -0.78),
     ("XLA", "nmos", "1.5u", "0.13u", 1, "a3p", ("ld", "sl")),
     ("XLB", "nmos", "1.5u", "0.13u", 1, "a3n", ("sl", "yp")),
     ("XLR", "nmos", "0.3u", "0.13u", 1, "enb", ("yp", "vss")),
-    ("XTL", 22.0),
     "ptap",
     ("XTC", 2.0),
     ("XEN", "nmos", "0.3u", "0.13u", 1, "en23", ("enb", "vss")),
@@ -94,28 +89,32 @@ SIGNAL_ROW = [
 ]
 
 # The first-stage loads are split in series halves and cross-coupled over two lines, A1 B1 on the
-# lower line and B2 A2 above them, with the a1n and a1p heads side by side in the middle.
+# lower line and B2 A2 above them, with the a1n and a1p heads side by side in the middle. The
+# later stages' loads stand upright, bent five times, each pair side by side over its stage with
+# the output heads inside and both heads of every resistor at its foot.
 LOWER_LINE = [
-    ("XT1", 0.5),
-    "ptap",
+    3.26,
     ("XR1A_1", "0.5u", "12.23u", "ra", "a1n"),
     ("XR1B_1", "0.5u", "12.23u", "a1p", "rb"),
-    ("XRSH", "1u", "7.5u", "vth", "inn"),
-    ("XT2", 2.0),
-    ("XR2A", "0.5u", "47.81u", "vdd", "a2n"),
-    ("XR3A", "0.5u", "47.81u", "vdd", "a3n"),
+    ("XT2", -1.38),
+    ("XR2A", "0.5u", "7.36u", 5, "vdd", "a2n"),
+    ("XR2B", "0.5u", "7.36u", 5, "a2p", "vdd"),
+    ("XT3", -1.38),
+    ("XR3A", "0.5u", "7.36u", 5, "vdd", "a3n"),
+    ("XR3B", "0.5u", "7.36u", 5, "a3p", "vdd"),
 ]
 UPPER_LINE = [
-    ("XT1", 1.88),
+    3.26,
     ("XR1B_2", "0.5u", "12.23u", "vdd", "rb"),
     ("XR1A_2", "0.5u", "12.23u", "ra", "vdd"),
-    ("XT2", 2.0),
-    ("XR2B", "0.5u", "47.81u", "vdd", "a2p"),
-    ("XR3B", "0.5u", "47.81u", "vdd", "a3p"),
+]
+SHIFT_LINE = [
+    18.98,
+    ("XRSH", "1u", "7.5u", "vth", "inn"),
 ]
 
 PMOS_ROW = [
-    ("XTL", 29.0),
+    ("XTL", -0.38),
     "ntap",
     ("XLH", "pmos", "2u", "0.13u", 1, "enb", ("vdd", "lh")),
     ("XLD", "pmos", "1.5u", "0.13u", 1, "ld", ("lh", "ld")),
@@ -143,21 +142,26 @@ LOWER_TRACKS = [
     ["outn"],
     ["enb"],
 ]
+# A stage's output heads drop past the previous stage's gate straps, so each stage's outputs lie
+# above the previous stage's. The supplies part the n outputs from the p outputs, which swing the
+# other way.
 MIDDLE_TRACKS = [
-    ["a1n", "a3n", "z"],
-    ["ra", "inp", "inn", "a2n", "ld", "yb"],
-    ["vss", "rb", "vdd", "enb"],
-    ["vth", "a2p", "yp"],
-    ["a1p", "a3p", "en23"],
+    ["ra", "a1n", "ld", "z"],
+    ["rb", "a2n", "yp"],
+    ["vth", "a3n", "en23"],
+    ["vss", "vdd"],
+    ["a1p", "a3p", "yb"],
+    ["inp", "a2p", "enb"],
 ]
-UPPER_TRACKS = [
+PMOS_TRACKS = [
     ["vdd"],
-    ["ra", "a2p", "lh", "z"],
-    ["rb", "a3p", "yb"],
+    ["lh", "z"],
+    ["yb", "outn"],
     ["ld", "outpx", "outnx"],
     ["yp", "enb"],
-    ["outp", "outn"],
+    ["outp"],
 ]
+UPPER_TRACKS = [["vdd"], ["ra", "inn"], ["rb"], ["vth"]]
 
 
 class Channel:
@@ -280,13 +284,23 @@ def place_tap(cell, kind, x, y, side):
 
 
 def place_resistor(cell, device, x, y, side):
-    """A straight rppd laid along x, its body from y to y + w and its heads strapped to one side."""
-    name, w, l, left, right = device
-    instance = draw.pcell(cell, "rppd", {"w": w, "l": l, "b": "0"}, 0, 0, rotation=90, instance_name=name)
-    instance.transform(db.DTrans(x - instance.dbbox().left, y))
+    """An rppd with its left edge at x and its heads strapped to one side. A straight one is laid along x
+    with its body from y to y + w, a bent one stands upright from y with both heads at its foot.
+    Returns its box and terminals."""
+    if len(device) == 5:
+        name, w, l, left, right = device
+        bends = 0
+    else:
+        name, w, l, bends, left, right = device
+    instance = draw.pcell(cell, "rppd", {"w": w, "l": l, "b": str(bends)}, 0, 0,
+                          rotation=0 if bends else 90, instance_name=name)
+
+    # the foot of an upright one level with the edge of a straight one
+    foot = -0.2 - instance.dbbox().bottom if bends else 0.0
+    instance.transform(db.DTrans(x - instance.dbbox().left, y + foot))
     heads = stripes(instance)
-    return instance.dbbox().width(), [(net, centre, (bottom + top) / 2, side)
-                                      for net, (centre, bottom, top) in zip((left, right), heads)]
+    return instance.dbbox(), [(net, centre, (bottom + top) / 2, side)
+                              for net, (centre, bottom, top) in zip((left, right), heads)]
 
 
 def place_row(cell, items, x, y, gate_side, starts, gap=GAP):
@@ -302,9 +316,9 @@ def place_row(cell, items, x, y, gate_side, starts, gap=GAP):
         if isinstance(item, str):
             width, found = place_tap(cell, item, x, y, "up" if item == "ntap" else "down")
             height = width
-        elif len(item) == 5:
-            width, found = place_resistor(cell, item, x, y, gate_side)
-            height = 1.0
+        elif len(item) in (5, 6):
+            box, found = place_resistor(cell, item, x, y, gate_side)
+            width, height = box.width(), box.top - y
         else:
             width, found = place_mos(cell, item, x, y, gate_side)
             height = float(item[2].rstrip("u")) / item[4]
@@ -361,19 +375,22 @@ def draw_comparator(cell, x=0.0, y=0.0):
     lower = Channel(LOWER_TRACKS, tail_top + MARGIN)
     signal_terminals, signal_top = place_row(cell, SIGNAL_ROW, x, lower.top + MARGIN, "up", starts)
 
-    # load resistors on two lines, and the PMOS in their well on the right
+    # load resistors on their lines, and the PMOS in their well on the right
     middle = Channel(MIDDLE_TRACKS, signal_top + GATE + MARGIN)
     line = middle.top + MARGIN
-    lower_line, _ = place_row(cell, LOWER_LINE, x, line, "down", starts)
+    lower_line, lines_top = place_row(cell, LOWER_LINE, x, line, "down", starts)
     upper_line, _ = place_row(cell, UPPER_LINE, x, line + LINE_PITCH, "up", starts)
+    shift_line, _ = place_row(cell, SHIFT_LINE, x, line + 2 * LINE_PITCH, "up", starts)
     pmos_bottom = middle.top + GATE + MARGIN
     pmos_terminals, pmos_top = place_row(cell, PMOS_ROW, x, pmos_bottom, "down", starts, gap=PMOS_GAP)
-    upper = Channel(UPPER_TRACKS, max(pmos_top, line + LINE_PITCH + 1.2) + MARGIN)
+    pmos = Channel(PMOS_TRACKS, pmos_top + MARGIN)
+    upper = Channel(UPPER_TRACKS, max(pmos.top, lines_top, line + 2 * LINE_PITCH + 1.2) + MARGIN)
 
     connect(tail_terminals, bias, lower)
     connect(signal_terminals, lower, middle)
-    connect(lower_line + upper_line + pmos_terminals, middle, upper)
-    channels = [bias, lower, middle, upper]
+    connect(lower_line + upper_line + shift_line, middle, upper)
+    connect(pmos_terminals, middle, pmos)
+    channels = [bias, lower, middle, pmos, upper]
     link(cell, channels)
     for channel in channels:
         channel.check()

@@ -413,8 +413,8 @@ def draw_control(cell, x=0.0, y=0.0):
     terminals = defaultdict(list)   # by channel
 
     # replica resistor, heads up
-    width, found = place_resistor(cell, RESISTOR, x + 0.5, y, "up")
-    resistor_right = x + 0.5 + width
+    box, found = place_resistor(cell, RESISTOR, x + 0.5, y, "up")
+    resistor_right = box.right
     bottom = Channel("bottom", CHANNELS["bottom"], y + 0.6)
     terminals["bottom"] += [(net, tx, ty) for net, tx, ty, _ in found]
 

@@ -55,12 +55,12 @@ COMPARATOR_DROPS = [
     ("vss", 0.34, -1.42, "Metal2", "channel"),
     ("vbn", 2.17, -0.92, "Metal2", "channel"),
     ("en1", 8.055, -1.92, "Metal2", "channel"),
-    ("vth", 23.5, 19.62, "Metal2", "channel"),
-    ("vdd", 39.65, 18.62, "Metal2", "channel"),   # inn
-    ("vdd", 46.6, 19.12, "Metal2", "channel"),
-    ("en23", 50.485, -1.92, "Metal2", "channel"),
-    ("outp", 159.9, 9.6, "Metal2", "channel"),
-    ("outn", 163.72, 10.1, "Metal2", "channel"),
+    ("vth", 22.1, 19.12, "Metal2", "channel"),
+    ("vdd", 27.37, 31.265, "Metal2", "channel"),   # inn
+    ("vdd", 38.2, 19.62, "Metal2", "channel"),
+    ("en23", 45.0, -1.92, "Metal2", "channel"),
+    ("outp", 67.5, 9.6, "Metal2", "channel"),
+    ("outn", 70.4, 10.1, "Metal2", "channel"),
 ]
 
 # The control's own Metal4 fills its area, so its drops rise on Metal5 and turn to Metal4 above
@@ -174,7 +174,7 @@ def draw_core(core):
         draw.wire(core, "Metal5", min(spans[net]) - WIRE / 2, ys[net], max(spans[net]) + WIRE / 2, ys[net], width)
 
     # vx leaves the comparator's input pair along Metal5 to the network's edge
-    vx_x, vx_y = 24.6, comparator_y + 18.62
+    vx_x, vx_y = 24.6, comparator_y + 20.62
     stack(core, vx_x, vx_y, "Metal2", "Metal5")
     draw.wire(core, "Metal5", LEFT, vx_y, vx_x + WIRE / 2, vx_y, WIRE)
 

@@ -154,6 +154,40 @@ def test_comparator_moves_with_its_origin(drawn):
         assert moved[port] == (layer, pytest.approx(x + 10.0), pytest.approx(y + 20.0))
 
 
+def test_bent_resistor_has_both_heads_at_its_foot():
+    layout, cell = new_cell()
+    box, terminals = comparator.place_resistor(cell, ("XR", "0.5u", "7.36u", 5, "vdd", "out"), 1.0, 2.0, "down")
+    (first, first_x, first_y, _), (second, second_x, second_y, _) = terminals
+    assert (first, second) == ("vdd", "out")
+    assert first_y == pytest.approx(second_y, abs=0.02)   # the PCell's heads differ by 10 nm
+    assert first_y < box.bottom + 1.0
+    assert second_x - first_x == pytest.approx(3.4)
+    assert box.left == pytest.approx(1.0) and box.bottom == pytest.approx(1.8)
+    assert box.height() > 2 * box.width()
+    instance = next(cell.each_inst())
+    assert instance.pcell_parameters_by_name()["b"] == "5"
+
+
+def test_straight_resistor_has_its_heads_at_the_ends():
+    layout, cell = new_cell()
+    box, terminals = comparator.place_resistor(cell, ("XR", "0.5u", "12.23u", "a", "b"), 0.0, 0.0, "up")
+    (_, left, left_y, _), (_, right, right_y, _) = terminals
+    assert left_y == pytest.approx(right_y)
+    assert right - left > 12.23
+    assert box.width() > 10 * box.height()
+
+
+@pytest.mark.parametrize("slots", [comparator.LOWER_TRACKS, comparator.MIDDLE_TRACKS])
+def test_stage_outputs_keep_apart_from_their_complements(slots):
+    slot = {net: index for index, nets in enumerate(slots) for net in nets}
+    for stage in "123":
+        assert abs(slot[f"a{stage}n"] - slot[f"a{stage}p"]) > 1
+    for stage in "12":
+        # each output drives a gate whose drain swings the other way
+        assert abs(slot[f"a{stage}p"] - slot[f"a{int(stage) + 1}n"]) > 1
+        assert abs(slot[f"a{stage}n"] - slot[f"a{int(stage) + 1}p"]) > 1
+
+
 # SPREAD AND NOTCHES
 
 def test_spread_keeps_every_unit():
