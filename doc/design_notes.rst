@@ -349,20 +349,24 @@ Stage-node wiring of the drawn comparator
    segment, so the model's effective length is 47.795 um against 47.81 um) and stand upright, each
    pair side by side over its own stage with the output heads inside. The stage devices sit at the
    left of their column, next to the previous stage's heads, and the level converter's PMOS row
-   moves over the converter with its own channel. The middle channel keeps every n output at least
-   one slot from its p complement and from the gate input of the opposite swing, with the supply
-   tracks between, and the stripes of neighbouring devices in a stage face stripes of the same net.
-   The threshold resistor moves to a third line over the first stage. The comparator is now
-   74.7 x 34.7 um.
+   moves over the converter with its own channel. The converter's tail switch XSC sits beside the
+   output drivers, so z no longer runs to the end of the strip. The middle channel keeps every n
+   output at least one slot from its p complement and from the gate input of the opposite swing,
+   with the supply tracks between, and the stripes of neighbouring devices in a stage face stripes
+   of the same net. The threshold resistor moves to a third line over the first stage. The comparator is now
+   72.9 x 34.5 um.
 
    Wiring capacitance in fF, the sum of every capacitor on the net in the extracted netlist:
 
-   ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-   Layout  a1n     a1p     a2n     a2p     a3n     a3p     ld      yp      enb
-   ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-   strip   10.9    9.8     13.6    13.6    12.7    10.1    12.9    9.4     19.2
-   columns 8.3     8.2     6.3     5.6     6.7     5.1     4.9     4.6     9.5
-   ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+   =======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+   Layout   a1n    a1p    a2n    a2p    a3n    a3p    ld     yp     z      enb
+   =======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+   strip    10.9   9.8    13.6   13.6   12.7   10.1   12.9   9.4    7.9    19.2
+   columns  8.3    8.2    6.3    5.6    6.7    5.1    4.9    4.6    6.8    9.1
+   =======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+   At slow, 2 fF more on z adds 44 ps and 2 fF more on a2n adds 18 ps. z is pulled down only by
+   the 12 uA sink of XTC, so its wire costs the most delay for each fF.
 
    Comparator bench, extracted comparator, delay_ns (the worst of the four ramps) in ns:
 
@@ -370,11 +374,15 @@ Stage-node wiring of the drawn comparator
    Layout    slow    typical  fast
    ========  ======  =======  ======
    strip     3.17    2.97     3.04
-   columns   2.69    2.54     2.64
+   columns   2.67    2.53     2.62
    ========  ======  =======  ======
 
    The first stage keeps its straight, cross-coupled halves, so a1n and a1p still run about 18 um
    from the heads to the second stage.
+
+   The overshoot bench at slow stops in both layouts at the transfer from 250 ns, where s falls
+   1.1 ns after phi2 (48.3 ns after phi2's rise), so the coarse_overshoot row has no figure from the
+   extracted core yet. The other transfers end 2.8 to 4.0 ns earlier with the columns.
 
 Sources
 -------

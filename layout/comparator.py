@@ -43,9 +43,8 @@ TAIL_ROW = [
     ("XTL", "nmos", "24u", "1u", 4, "vbn", ("vss", "tl")),
     ("XSL", "nmos", "4u", "0.13u", 1, "en23", ("tl", "sl")),
     "ptap",
+    ("XSC", "nmos", "4u", "0.13u", 1, "en23", ("z", "tc")),
     ("XTC", "nmos", "12u", "1u", 2, "vbn", ("vss", "tc")),
-    ("XTC", 10.86),   # past the output drivers' straps
-    ("XSC", "nmos", "4u", "0.13u", 1, "en23", ("tc", "z")),
     "ptap",
 ]
 
@@ -78,7 +77,7 @@ SIGNAL_ROW = [
     ("XLB", "nmos", "1.5u", "0.13u", 1, "a3n", ("sl", "yp")),
     ("XLR", "nmos", "0.3u", "0.13u", 1, "enb", ("yp", "vss")),
     "ptap",
-    ("XTC", 2.0),
+    ("XTC", 0.58),
     ("XEN", "nmos", "0.3u", "0.13u", 1, "en23", ("enb", "vss")),
     ("XIN", "nmos", "0.3u", "0.13u", 1, "z", ("vss", "yb")),
     ("XPN1", "nmos", "0.3u", "0.13u", 1, "z", ("outp", "vss")),
