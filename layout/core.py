@@ -57,14 +57,14 @@ COMPARATOR_DROPS = [
     ("vss", 0.34, -1.42, "Metal2", "channel"),
     ("vbn", 2.17, -0.92, "Metal2", "channel"),
     ("en1", 8.055, -1.92, "Metal2", "channel"),
-    ("vth", 23.5, 19.62, "Metal2", "channel"),
-    ("vdd", 39.65, 18.62, "Metal2", "channel"),   # inn
-    ("vdd", 46.6, 19.12, "Metal2", "channel"),
-    ("en23", 50.485, -1.92, "Metal2", "channel"),
-    ("outp", 159.9, 9.6, "Metal2", "channel"),
-    ("outn", 163.72, 10.1, "Metal2", "channel"),
+    ("vth", 22.1, 19.12, "Metal2", "channel"),
+    ("vdd", 27.37, 31.265, "Metal2", "channel"),   # inn
+    ("vdd", 38.2, 19.62, "Metal2", "channel"),
+    ("en23", 45.0, -1.92, "Metal2", "channel"),
+    ("outp", 67.5, 9.6, "Metal2", "channel"),
+    ("outn", 70.4, 10.1, "Metal2", "channel"),
 ]
-VX = (24.6, 18.62)   # on the input pair's inp track
+VX = (24.6, 20.62)   # on the input pair's inp track
 
 # The control's own Metal4 fills its area, so its drops rise on Metal5 and turn to Metal4 above
 # it. outp and outn rise side by side to the main channel, so vss rises between them: 0.65 um apart
@@ -97,6 +97,13 @@ def stack(cell, x, y, bottom, top):
         draw.via(cell, x, y, lower, upper)
         if upper != top:
             draw.box(cell, upper, x - WIRE / 2, y - PAD / 2, x + WIRE / 2, y + PAD / 2)
+
+
+def land(core, span, x, y):
+    """A drop's via onto its track, unless another of the net lands close enough to share its cut."""
+    if all(abs(x - other) >= 0.5 for other in span):
+        draw.via(core, x, y, "Metal4", "Metal5")
+    span.append(x)
 
 
 def leaf(layout, name, function):
@@ -154,8 +161,7 @@ def draw_core(core):
             end = ys[net] if route == "channel" else BOTTOM
             draw.wire(core, "Metal4", x, y, x, end, WIRE)
             if route == "channel":
-                draw.via(core, x, end, "Metal4", "Metal5")
-                spans[net].append(x)
+                land(core, spans[net], x, end)
             else:
                 bottom_pins.append((net, x))
 
@@ -170,15 +176,16 @@ def draw_core(core):
         end = ys[net] if route == "channel" else BOTTOM
         draw.wire(core, "Metal4", x, turn, x, end, WIRE)
         if route == "channel":
-            draw.via(core, x, end, "Metal4", "Metal5")
-            spans[net].append(x)
+            land(core, spans[net], x, end)
         else:
             bottom_pins.append((net, x))
 
     # channel tracks
     for net, y in ys.items():
-        draw.wire(core, "Metal5", min(spans[net]) - WIRE / 2, y, max(spans[net]) + WIRE / 2, y,
-                  RAIL if net in RAILS else WIRE)
+        # at least 0.5 um long, for the Metal5 minimum area
+        left, right = min(spans[net]), max(spans[net])
+        end = max(WIRE / 2, (0.5 - (right - left)) / 2)
+        draw.wire(core, "Metal5", left - end, y, right + end, y, RAIL if net in RAILS else WIRE)
 
     # vx leaves the comparator's input pair along Metal5 to the far edge
     point = at_comparator * db.DPoint(*VX)
