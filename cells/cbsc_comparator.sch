@@ -79,7 +79,7 @@ N 840 0 860 0 {lab=a1p}
 C {sg13g2_pr/rppd.sym} 200 -320 0 0 {name=R1A model=rppd spiceprefix=X w=0.5u l=24.46u b=0 m=1 body=vss}
 C {sg13g2_pr/rppd.sym} 680 -420 0 1 {name=R1B model=rppd spiceprefix=X w=0.5u l=24.46u b=0 m=1 body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=M1A model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.5u ng=1 m=1}
-C {sg13g2_pr/rppd.sym} 560 -60 0 0 {name=RSH model=rppd spiceprefix=X w=1u l=7.5u b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 560 -60 0 0 {name=RSH model=rppd spiceprefix=X w=0.6u l=7.5u b=0 m=1 body=vss}
 T {Threshold resistor: the shift currents
 from the sources drop V_e and V_f here} 360 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=M1B model=sg13_lv_nmos spiceprefix=X l=0.13u w=3.5u ng=1 m=1}

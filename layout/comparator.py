@@ -109,7 +109,7 @@ UPPER_LINE = [
 ]
 SHIFT_LINE = [
     18.98,
-    ("XRSH", "1u", "7.5u", "vth", "inn"),
+    ("XRSH", "0.6u", "7.5u", "vth", "inn"),
 ]
 
 PMOS_ROW = [
