@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix.
-Figures are from the schematic unless an entry says otherwise.
+Figures are from the schematic unless an entry says otherwise; the entries under Drawn core and
+the two on the drawn control and comparator give extracted figures.
 
 Network and control
 -------------------
@@ -502,3 +503,60 @@ Threshold-shift sinks
    2.09, 2.29 and 1.89 mV below vdd at typical, slow and fast (1.08 V, -40 C), and 2.08 mV at ff,
    1.32 V and 85 C. The coarse shifts are +/-1.87, 2.05 and 1.70 mV and the fine shifts +/-0.21,
    0.24 and 0.19 mV.
+
+Drawn core
+----------
+
+Floorplan
+   layout/core.py places the three leaves and wires them with Metal4 verticals and Metal5 tracks.
+   The first floorplan put the comparator strip (167 um long) over the channel with its outputs at
+   the right end, the sources under its left half and the control under its right end. Every
+   steering net then ran about 110 um from the control to the sources' steering inputs, and the
+   core bench (signoff sim of signoff/cbsc_core.toml, extracted core) read 40.0 ns at typical,
+   48.0 ns at slow (not finished at phi2's fall), 48.1 ns at slow and 85 C and 36.0 ns at fast,
+   against 31.5 ns at slow on the schematic. The steering nets carried 49 to 61 fF of wire and outp
+   and outn 33 to 34 fF. The comparator bench on the extracted comparator read 3.17 ns at slow, and
+   the step bench at typical a gain of 0.9744 against 0.9825 on the schematic.
+
+   Copies of the extracted netlist with the wiring capacitors of one block taken out gave, at slow,
+   S falling this long after phi2 rises (down and up transfer):
+
+   ============================== =================
+   Wiring left out                S falls (ns)
+   ============================== =================
+   none                           48.0, 47.5
+   comparator                     39.6, 36.6
+   control                        44.0, 41.0
+   nets between the leaves        44.1, 40.7
+   sources                        47.1, 46.9
+   all                            29.5, 28.0
+   ============================== =================
+
+   The control now sits between the sources' steering inputs and the comparator, which is mirrored
+   so that its outputs lie over the control and its input at the far edge, away from them. The
+   steering nets run on a short channel of their own just over the control, and the other nets on
+   the main channel between the sources and the comparator. The steering nets came down to 21 to
+   29 fF. The control and the comparator were then made faster (Drawn control too slow on its
+   wiring; Stage-node wiring of the drawn comparator).
+
+Threshold shifts for the extracted delays
+   With the faster leaves the core bench read 34.2 ns at typical, 41.7 ns at slow, 42.5 ns at slow
+   and 85 C and 31.0 ns at fast, still over 40 ns at slow. The extraction lengthens the coarse and
+   fine decisions at every corner, ff included, so the threshold shifts can grow with them: the
+   shifts are set from the coarse decision at ff. Both shifts are the sink currents times the
+   threshold resistor XRSH, so the resistor scales them together. A longer resistor did not fit the
+   comparator's resistor line, so XRSH is now 0.6 um wide instead of 1 um at the same 7.5 um
+   length, 1.67 times the resistance. Tried on copies of the extracted netlist at 1, 1.33, 1.67 and
+   2 times the resistance, the worst core transfer at slow was 46.2, 42.7, 39.1 and 35.2 ns with the
+   earlier comparator, and every fast transfer still ran a fine phase.
+
+   With the narrower resistor, the core bench reads 27.0 ns at typical, 34.0 ns at slow, 34.9 ns
+   at slow and 85 C and 25.0 ns at fast (signoff sim, extracted core, 2026-12-24 night). The
+   overshoot bench on the extracted core reads a coarse-end overshoot of 0.72 ns at fast, 0.64 to
+   0.73 ns with the two mismatch samples at -40 and 85 C, and 0.60 to 1.02 ns at typical and slow,
+   against the 0.3 ns that the fine phase needs.
+
+Cost of the extracted core
+   The step bench at typical on the first extracted core took 14.7 CPU-minutes for 38 periods,
+   about 23 CPU-seconds a period against about 14 on the schematic. The x2 control cells add 44
+   MOS to the extracted netlist, since the extraction keeps each finger apart.
