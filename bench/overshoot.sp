@@ -28,7 +28,7 @@ rdrive drive_source drive 500
 xlaten lateb late 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xlatep lateb late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-xdut vdd 0 iref vcm vx vout phi1 phi2 late cbsc_core
+xdut vdd 0 iref vcm vx vout phi1 phi2 en1 late cbsc_core
 
 .ic v(vx)={vdd} v(vout)={vcm}
 * The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point.

@@ -26,11 +26,12 @@ T {0.5 pF holds vcm against the S2 charge step,
 which the 1 kOhm pin impedance would pass} 60 100 0 0 0.2 0.2 {}
 T {Rail switches are kept small
 for low injection} 1250 -150 0 0 0.2 0.2 {}
-T {Dummy for S4 and S7: takes back
-their charge on vx at phi2's fall} 1400 -120 0 0 0.2 0.2 {}
-T {Half-size dummies of S8 take back its channel
-charge, which stays on vout because S7 has
-already isolated Cs2's other plate} 2220 -470 0 0 0.2 0.2 {}
+T {Dummy for S4 and S7: half their width,
+for the half of each channel that lands on vx} 1400 -120 0 0 0.2 0.2 {}
+T {Dummies of S8 sized from the charge that lands
+on vout at +/-200 mV and the three corners.
+Nearly all of it stays there, because S7 has
+already isolated Cs2's other plate} 2220 -490 0 0 0.2 0.2 {}
 T {S8 short and narrow for less charge on vout} 2560 -125 0 0 0.2 0.2 {}
 T {Long channels set about 0.2 ns a stage} 630 740 0 0 0.2 0.2 {}
 T {Series pull-ups doubled for the stack} 1180 740 0 0 0.2 0.2 {}
@@ -139,9 +140,9 @@ N 2300 -50 2230 -50 {lab=vss}
 N 2480 -50 2540 -50 {lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -150 0 1 {name=M39 model=sg13_lv_nmos spiceprefix=X l=0.25u w=1u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -150 2 1 {name=M40 model=sg13_lv_pmos spiceprefix=X l=0.25u w=2u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -300 0 1 {name=M41 model=sg13_lv_nmos spiceprefix=X l=0.25u w=0.5u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -300 2 1 {name=M42 model=sg13_lv_pmos spiceprefix=X l=0.25u w=1u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -180 3 0 {name=M43 model=sg13_lv_pmos spiceprefix=X l=0.13u w=1u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -300 0 1 {name=M41 model=sg13_lv_nmos spiceprefix=X l=0.25u w=0.25u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -300 2 1 {name=M42 model=sg13_lv_pmos spiceprefix=X l=0.25u w=1.25u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -180 3 0 {name=M43 model=sg13_lv_pmos spiceprefix=X l=0.13u w=0.5u ng=1 m=1}
 N 2300 -330 2300 -360 {lab=vout}
 N 2300 -270 2300 -200 {lab=vout}
 N 2300 -300 2230 -300 {lab=vss}
@@ -476,3 +477,13 @@ T {Bottom plate and wire} 2060 545 0 0 0.2 0.2 {}
 T {vx wire to the comparator} 2780 545 0 0 0.2 0.2 {}
 T {Cf bottom plates and
 the output wire} 2060 705 0 0 0.2 0.2 {}
+C {ipin.sym} 1240 150 0 0 {name=p9 lab=en1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=M44 model=sg13_lv_nmos spiceprefix=X l=0.13u w=1.2u ng=1 m=1}
+C {lab_pin.sym} 1380 150 0 0 {name=l121 lab=en1}
+C {lab_pin.sym} 1420 120 0 1 {name=l122 lab=vx}
+C {lab_pin.sym} 1420 180 0 1 {name=l123 lab=vx}
+C {lab_pin.sym} 1420 150 0 1 {name=l124 lab=vss}
+T {Comparator enable dummy. Its gate on en1 sits under
+vx on both sides, so no channel forms, and its overlap
+gives back at each enable edge the charge that the
+comparator input takes from vx} 1460 120 0 0 0.2 0.2 {}

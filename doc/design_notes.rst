@@ -148,8 +148,62 @@ Held-output step at phi2's fall
    and in the dc bench by up to 3.2 and 4.6 mV (signoff sim of 2026-12-24, this version), while
    the net step stays at 0.66 mV or less. The dummies cancel the charge that stays on vout, not its
    timing. The held-output measurement now takes the largest excursion in the window, so the two
-   hold-step rows stand unmet on the pending list. The next step is to find which switches kick vx
-   at phi2's and phi1's fall and to balance each at its own edge.
+   hold-step rows stand unmet on the pending list. The S8 dummies above were the first attempt.
+
+   We found the kicks with a scratch copy of the step deck: the input held at one level, four
+   periods, the benches' ``.ic``, and a 0 V source in series with every switch terminal on vx and
+   vout, whose current was integrated over each edge. At +100 mV, with charge counted positive
+   into the node (fC):
+
+   ============================================  ========  ========  ========
+   Edge and device                               typical   slow      fast
+   ============================================  ========  ========  ========
+   phi2 fall, S4 and S7 onto vx                  +0.87     +0.70     +1.06
+   phi2 fall, vx dummy XM43 (1 um)               -1.65     -1.37     -1.88
+   phi2 fall, S8 onto vout                       +1.59     +1.09     +2.17
+   phi2 fall, S8 dummies XM41 and XM42           -0.80     -0.69     -0.80
+   phi2d fall, comparator input XM1A             +1.25     +1.28     +1.26
+   hold, XM1A as the tail node drifts up         +0.21     +0.17     +0.20
+   phi1 rise, every switch                       0.00      0.00      0.00
+   phi1 fall, XM1A as the first stage turns on   -1.66     -1.61     -1.71
+   ============================================  ========  ========  ========
+
+   vout moves about 1.8 mV for each fC put on vout and 1.7 mV for each fC put on vx. The rise after
+   phi2 falls is therefore mostly the comparator's first stage giving back its gate charge when en1
+   falls, plus the net of S8 and its dummies, less a vx dummy twice the size that S4 and S7 need.
+   The drop at phi1's fall is the first stage taking the charge again, and nothing else switches
+   then. Nearly all of S8's channel stays on vout, because S7 has isolated Cs2 by then, so
+   half-size dummies are too small. S8's own charge also depends on the level, +0.75 to +2.22 fC
+   over -200 to +100 mV at fast and +0.84 to +1.50 fC over -200 to +200 mV at slow, not
+   monotonic. The first stage's charge is the same at the three corners to 3%.
+
+   Attempt 2 balanced each kick at its own edge:
+
+   - XM43 halved to 0.5 um, for the half of S4's and S7's channels that lands on vx.
+   - S8's dummies resized to 0.25 um (NMOS) and 1.25 um (PMOS), both 0.25 um long, from a fit of
+     their measured charge to S8's at -200 to +200 mV and the three corners.
+   - A new NMOS XM44 (1.2/0.13 um) with its gate on en1 and both terminals on vx. Its gate never
+     rises above vx, so no channel forms and only its overlap couples, which tracks the first
+     stage's charge to +/-10% over the corners (the supply). A PMOS channel dummy on en1 varies by
+     -16% and +17% at slow and fast. en1 is brought out of the core to the network for it.
+
+   In the scratch deck the level after each edge then stayed within 0.6 mV of the sample at every
+   corner and level tried, but the figure did not improve, because the edges now showed spikes:
+
+   ========  =======  ====================  ==============================
+   Corner    Level    Hold step             Level 49 ns after phi2's fall
+   ========  =======  ====================  ==============================
+   typical   -200 mV  +3.38, -1.64 mV       +0.11 mV
+   typical   +200 mV  +4.17, -2.09 mV       -0.37 mV
+   slow      -200 mV  +2.98 mV              +0.56 mV
+   slow      0 mV     +2.35, -1.45 mV       -0.30 mV
+   fast      -200 mV  +3.96, -2.71 mV       -0.52 mV
+   fast      +100 mV  +5.50, -1.74 mV       +0.45 mV
+   ========  =======  ====================  ==============================
+
+   S8's PMOS turns off as p2db rises, and its dummy (gate p2d) turns on one inverter later, so
+   about 2 fC sits on vout for 0.1 ns. XM44 also takes its charge within 0.1 ns of en1's fall,
+   while the first stage gives its charge back over about 0.5 ns as its tail node floats up.
 
 DC runs off the pole's path
    At slow and fast the dc bench's measurement refused the run at the 0 mV level approached from
