@@ -150,7 +150,7 @@ N 2480 -330 2480 -360 {lab=vout}
 N 2480 -270 2480 -200 {lab=vout}
 N 2480 -300 2540 -300 {lab=vdd}
 C {lab_pin.sym} 2340 -300 0 1 {name=l115 lab=p2db}
-C {lab_pin.sym} 2440 -300 0 0 {name=l116 lab=p2d}
+C {lab_pin.sym} 2440 -300 0 0 {name=l116 lab=p2dd}
 C {lab_pin.sym} 2230 -300 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 2540 -300 0 1 {name=l118 lab=vdd}
 N 1530 -200 1530 -300 {lab=vx}
@@ -479,7 +479,7 @@ T {Cf bottom plates and
 the output wire} 2060 705 0 0 0.2 0.2 {}
 C {ipin.sym} 1240 150 0 0 {name=p9 lab=en1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=M44 model=sg13_lv_nmos spiceprefix=X l=0.13u w=1.2u ng=1 m=1}
-C {lab_pin.sym} 1380 150 0 0 {name=l121 lab=en1}
+C {lab_pin.sym} 1380 150 0 0 {name=l121 lab=en1k}
 C {lab_pin.sym} 1420 120 0 1 {name=l122 lab=vx}
 C {lab_pin.sym} 1420 180 0 1 {name=l123 lab=vx}
 C {lab_pin.sym} 1420 150 0 1 {name=l124 lab=vss}
@@ -487,3 +487,46 @@ T {Comparator enable dummy. Its gate on en1 sits under
 vx on both sides, so no channel forms, and its overlap
 gives back at each enable edge the charge that the
 comparator input takes from vx} 1460 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=M49 model=sg13_lv_pmos spiceprefix=X l=0.13u w=1u ng=1 m=1}
+C {lab_pin.sym} 1180 150 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 1220 120 0 1 {name=l126 lab=en1}
+C {lab_pin.sym} 1220 180 0 1 {name=l127 lab=en1k}
+C {lab_pin.sym} 1220 150 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=M50 model=sg13_lv_nmos spiceprefix=X l=1u w=0.15u ng=1 m=1}
+C {lab_pin.sym} 1180 250 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 1220 220 0 1 {name=l130 lab=en1}
+C {lab_pin.sym} 1220 280 0 1 {name=l131 lab=en1k}
+C {lab_pin.sym} 1220 250 0 1 {name=l132 lab=vss}
+T {en1 rises through the PMOS at once, as the first stage
+takes its charge, and falls through the PMOS only to about
+its threshold and then slowly through the weak NMOS,
+as the first stage's tail node floats up} 1000 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1260 0 0 {name=M46 model=sg13_lv_pmos spiceprefix=X l=0.13u w=0.6u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1360 0 0 {name=M45 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.3u ng=1 m=1}
+C {lab_pin.sym} 1880 1260 0 0 {name=l133 lab=p2x2}
+C {lab_pin.sym} 1880 1360 0 0 {name=l134 lab=p2x2}
+C {lab_pin.sym} 1920 1230 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 1920 1260 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 1920 1290 0 1 {name=l137 lab=p2dx}
+C {lab_pin.sym} 1920 1330 0 1 {name=l138 lab=p2dx}
+C {lab_pin.sym} 1920 1360 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1920 1390 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1260 0 0 {name=M48 model=sg13_lv_pmos spiceprefix=X l=0.13u w=1u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1360 0 0 {name=M47 model=sg13_lv_nmos spiceprefix=X l=0.13u w=0.5u ng=1 m=1}
+C {lab_pin.sym} 2080 1260 0 0 {name=l141 lab=p2dx}
+C {lab_pin.sym} 2080 1360 0 0 {name=l142 lab=p2dx}
+C {lab_pin.sym} 2120 1230 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 2120 1260 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 2120 1290 0 1 {name=l145 lab=p2dd}
+C {lab_pin.sym} 2120 1330 0 1 {name=l146 lab=p2dd}
+C {lab_pin.sym} 2120 1360 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 2120 1390 0 1 {name=l148 lab=vss}
+T {S8 PMOS DUMMY DRIVE} 1900 1160 0 0 0.5 0.5 {}
+T {Two inverters from p2x2 fall as p2db rises, so the PMOS dummy
+of S8 turns on with S8's PMOS and not one inverter later as on p2d} 1880 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2280 1140 0 0 {name=C29 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 2280 1110 0 0 {name=l149 lab=p2dd}
+C {lab_pin.sym} 2280 1170 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2460 1140 0 0 {name=C30 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 2460 1110 0 0 {name=l151 lab=en1k}
+C {lab_pin.sym} 2460 1170 0 0 {name=l152 lab=vss}

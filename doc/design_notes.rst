@@ -205,6 +205,36 @@ Held-output step at phi2's fall
    about 2 fC sits on vout for 0.1 ns. XM44 also takes its charge within 0.1 ns of en1's fall,
    while the first stage gives its charge back over about 0.5 ns as its tail node floats up.
 
+   Attempt 3 kept those sizes and moved the two dummies onto the timing of their own kicks:
+
+   - XM42, the PMOS dummy of S8, is driven by p2dd, two small inverters from p2x2, which falls as
+     p2db rises.
+   - XM44's gate (en1k) follows en1 through a PMOS pass device (1/0.13 um) with a weak NMOS
+     (0.15/1 um) beside it. en1k rises with en1, as the first stage takes its charge at once,
+     and falls fast only to about the PMOS threshold and then over about half a nanosecond, as
+     the first stage gives its charge back. Two inverters with a weak pull-down, tried first,
+     turned the dummy on 0.1 ns after the first stage and left a 3 mV dip at phi1's fall.
+
+   In the scratch deck this gave +2.50 and -1.29 mV at fast (+100 mV) and +1.21 and -0.98 mV at
+   slow (0 mV), against 5.50 and 2.35 mV with attempt 2. The step bench gives:
+
+   ========  =========  =========  =========  ==========  ==========
+   Corner    Hold step  Before     Gain       Cutoff      Late
+   ========  =========  =========  =========  ==========  ==========
+   typical   1.86 mV    3.50 mV    0.9871     290.34 kHz  0
+   slow      1.49 mV    2.92 mV    0.9843     290.00 kHz  0
+   fast      2.60 mV    4.27 mV    0.9906     289.94 kHz  0
+   ========  =========  =========  =========  ==========  ==========
+
+   The before column is the sign-off run of 2026-12-24 on the first circuit. Between the edges vout
+   now stays within 0.40 mV (typical), 0.57 mV (slow) and 0.51 mV (fast) of the sample, and within
+   0.30, 0.70 and 0.63 mV after phi1's fall. The figure is a spike 0.45 to 0.71 ns after phi2's
+   fall in every corner, with one of up to 1.34, 1.24 and 2.06 mV at phi1's fall, where the first
+   stage takes its charge faster than XM44 gives it back. What is left is timing inside the edges: S4
+   and S7 turn off as p2b rises and XM43 turns on as p2 falls one inverter later, and S8's PMOS
+   still turns off a little before p2dd falls. Each dummy needs a drive whose edge crosses its
+   switch's edge at the same instant. The two hold-step rows stay unmet.
+
 DC runs off the pole's path
    At slow and fast the dc bench's measurement refused the run at the 0 mV level approached from
    above: the pole fit left 0.71 and 0.85 mV against its 0.5 mV limit. In that run the transfer of
