@@ -20,7 +20,7 @@ xcl vout 0 cap_cmim w=18.2u l=18.2u m=1
 * that takes vx about 30 mV below it in phi1.
 ikick vx 0 pulse(0 0.5u 105n 0.5n 0.5n 26.7n 1000n)
 
-xdut vdd 0 iref vcm vx vout phi1 phi2 late cbsc_core
+xdut vdd 0 iref vcm vx vout phi1 phi2 en1 late cbsc_core
 
 .ic v(vx)={vdd+delta} v(vout)={vcm}
 * The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point,

@@ -12,7 +12,7 @@ WIRE = 0.29        # Metal4 and Metal5, as wide as a via pad
 PAD = 0.5          # long side of a lone via pad, for the minimum metal area
 PITCH = 0.6        # channel track pitch
 RAIL = 1.0         # supply rail width
-LEFT = -2.0        # core edge with the supply, vout, vcm and late pins
+LEFT = -2.0        # core edge with the supply, vout, vcm, en1 and late pins
 BOTTOM = -2.0      # core edge with the clock and bias pins
 STEP = 0.6         # control's edge to its change from Metal5 to Metal4
 
@@ -31,7 +31,7 @@ CONTROL_TOP = 41.0
 STEERING = ["e2u", "e2d", "e1d", "e1u", "s"]
 MAIN = ["vout", "vcm", "late", "vss", "vbn", "vth", "vdd", "en1", "en23", "outp", "outn"]
 RAILS = {"vss", "vdd"}
-LEFT_PINS = {"vout", "vcm", "late", "vss", "vdd"}
+LEFT_PINS = {"vout", "vcm", "late", "vss", "vdd", "en1"}
 
 # DROPS
 # A drop takes a net from a point on the leaf's own track (x, y in the leaf, the track's layer)
