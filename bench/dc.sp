@@ -11,9 +11,8 @@ rin vin_source vin 1k
 * Offset, gain error and a kick before the first transfer bring the start as close as 14 mV to
 * the settled output at typical, so a 15 mV start would miss the 10 mV approach the measurement asks.
 .ic v(vout)={vcm+level+start} v(xdut.vx)={vdd}
-* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point,
-* by its flat name in the extracted core.
-.nodeset v(xdut.xcore.xcontrol_ff)=0 v(xdut.xcore.xcontrol_ffb)={vdd}
+* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point.
+.nodeset v(xdut.xcore.xcontrol.ff)=0 v(xdut.xcore.xcontrol.ffb)={vdd}
 
 .control
 shell rm -f dc_*.dat

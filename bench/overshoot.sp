@@ -31,9 +31,8 @@ xlatep lateb late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xdut vdd 0 iref vcm vx vout phi1 phi2 en1 late cbsc_core
 
 .ic v(vx)={vdd} v(vout)={vcm}
-* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point,
-* by its flat name in the extracted core.
-.nodeset v(xdut.xcontrol_ff)=0 v(xdut.xcontrol_ffb)={vdd}
+* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point.
+.nodeset v(xdut.xcontrol.ff)=0 v(xdut.xcontrol.ffb)={vdd}
 
 .control
 shell rm -f overshoot.dat

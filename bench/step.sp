@@ -8,9 +8,8 @@ vinsource vin_source 0 pwl(0 {vcm-0.1} 260n {vcm-0.1} 260.2n {vcm+0.1} 2760n {vc
 rin vin_source vin 1k
 
 .ic v(vout)={vcm-0.1} v(xdut.vx)={vdd}
-* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point,
-* by its flat name in the extracted core.
-.nodeset v(xdut.xcore.xcontrol_ff)=0 v(xdut.xcore.xcontrol_ffb)={vdd}
+* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point.
+.nodeset v(xdut.xcore.xcontrol.ff)=0 v(xdut.xcore.xcontrol.ffb)={vdd}
 
 .control
 shell rm -f step.dat

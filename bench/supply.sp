@@ -6,9 +6,8 @@
 vinsource vin_source 0 sin({vcm} 0.15 100k 0 0 -48.5172)
 rin vin_source vin 1k
 .ic v(vout)={vcm-0.131202} v(xdut.vx)={vdd}
-* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point,
-* by its flat name in the extracted core.
-.nodeset v(xdut.xcore.xcontrol_ff)=0 v(xdut.xcore.xcontrol_ffb)={vdd}
+* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point.
+.nodeset v(xdut.xcore.xcontrol.ff)=0 v(xdut.xcore.xcontrol.ffb)={vdd}
 
 * The 2 uA into iref is drawn from vdd in the fixture, so the vdd current holds it.
 .control

@@ -9,9 +9,8 @@ rin vin_source vin 1k
 
 * Preset to the ideal filter's steady state: y = 0.9456 x lagging by 17.3 degrees.
 .ic v(vout)={vcm-0.131202} v(xdut.vx)={vdd}
-* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point,
-* by its flat name in the extracted core.
-.nodeset v(xdut.xcore.xcontrol_ff)=0 v(xdut.xcore.xcontrol_ffb)={vdd}
+* The fine latch is the one latch that phi1 does not clear, so its state is given for the operating point.
+.nodeset v(xdut.xcore.xcontrol.ff)=0 v(xdut.xcore.xcontrol.ffb)={vdd}
 
 .control
 shell rm -f transfer.dat
