@@ -644,3 +644,31 @@ Cost of the extracted core
    The step bench at typical on the first extracted core took 14.7 CPU-minutes for 38 periods,
    about 23 CPU-seconds a period against about 14 on the schematic. The x2 control cells add 44
    MOS to the extracted netlist, since the extraction keeps each finger apart.
+
+Whole run on the extracted core
+   One whole sign-off run was made with every filter bench on the extracted core (.ci/run in a
+   fresh clone of that version, 2026-12-24 night, before the third held-output attempt, on a
+   machine shared with other runs). It read:
+
+   ============================== =====================================================
+   Row                            Extracted core
+   ============================== =====================================================
+   gain                           0.9770 at typical, 0.9737 at slow, 0.9792 at fast
+   cutoff                         290.0 to 290.3 kHz
+   transfer_time, slow            27.3 to 30.8 ns at -40 C, 29.9 to 37.0 ns at 85 C (*)
+   comparator_delay, slow         2.65 ns
+   noise                          449 uV rms
+   step_late                      0 at every corner
+   hold_step                      3.12 mV at typical, 2.49 mV at slow, 4.42 mV at fast
+   ============================== =====================================================
+
+   The dc bench did not finish: its three ngspice runs ended about 90 minutes after they started,
+   the bench's limit, with six or seven of the ten runs written at each corner. (*) Seven of the
+   ten samples gave a figure at each temperature; the others stopped without one under the
+   machine's load, and the run was ended before its report to free the machine. A
+   transfer run of 32 periods took 17 to 20 minutes, against about 12 on the schematic, so the filter benches on the extracted core cost about twice the CPU of
+   the schematic and a whole run would pass CI's 120 minutes. The sign-off configuration therefore
+   keeps the filter benches on the schematic core, while the core's own configuration runs on the
+   extracted layout. The gain at slow is 0.0037 above its limit on the extracted core, against
+   0.0120 on the schematic, so the extracted core takes about 0.8% of gain, most of it through the
+   longer fine decision.

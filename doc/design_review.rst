@@ -120,35 +120,42 @@ sign-off run is named.
      - Shifts made as a steered current times an rppd resistor at the comparator's vth input, so
        they do not depend on gm1. A row of our own prints the coarse-end overshoot.
      - overshoot, rows coarse_overshoot (every corner) and coarse_overshoot_mismatch (slow and
-       fast at -40 and 85 C, two samples): 0.78 ns at fast and -40 C, 0.77 ns in the worse sample,
-       0.68 ns at ff, 1.32 V, 85 C with wcs passives (make crossings), against 0.3 ns
+       fast at -40 and 85 C, two samples), sign-off run of 2026-12-24 night: 0.35 ns at slow, 0.35
+       ns in the worse sample, against 0.3 ns; on the extracted core (single run) 0.64 to 0.73 ns
+       at fast. The shifts were enlarged for the extracted delays (design notes)
    * - The timing table closed with 2.2 ns of margin and a fine-phase error of about 0.7 mV.
      - high
      - A second shift against the fine ramp (0.1 uA, about 0.2 mV) stops the fine phase early.
-     - transfer at slow with ten mismatch samples each (sign-off run of 2026-12-24 evening): 28.2
-       to 33.8 ns at -40 C, 29.0 to 31.7 ns at 85 C, every transfer finished; dc with the
-       extracted core is not run yet (the core is not assembled)
+     - transfer at slow with ten mismatch samples each (sign-off run of 2026-12-24 night): 20.3
+       to 23.5 ns at -40 C, 21.3 to 24.3 ns at 85 C, every transfer finished; on the extracted core
+       27.3 to 30.8 ns and 29.9 to 37.0 ns (seven samples at each temperature); dc on the extracted core stopped
+       at its 90-minute limit
    * - vout steps by +6 to +16 mV at phi2's fall and keeps the step into the next phi2, so falling
        transfers take longer, and the transfer bench ran only the rising crossing.
      - high
-     - S8 at 0.25 um with half-size dummies on vout and a dummy on vx. The 0.5 pF load stays a
-       permanent capacitor. Both crossings were run once and CI keeps the worse.
-     - step, row hold_step: 2.9 mV at slow and 4.2 mV at fast over the hold window (0.66 mV net),
-       not met; dc, row hold_step_dc: 3.2 and 4.6 mV, not met; transfer at the falling crossing
-       (scratch runs, nominal): 31.1 and 31.5 ns against 31.0 and 32.6 ns rising
+     - S8 at 0.25 um with dummies on vout and vx, sized and timed from the charge that each switch
+       puts on vx and vout at each edge, and an overlap dummy on vx against the comparator's
+       enable (three attempts, design notes). The 0.5 pF load stays a permanent capacitor. Both
+       crossings were run once and CI keeps the worse.
+     - step, row hold_step, and dc, row hold_step_dc: spikes of 1.5 to 2.6 mV remain inside the
+       hold window, not met, on the pending list with three attempts; transfer at the falling
+       crossing (scratch runs, nominal): 31.1 and 31.5 ns against 31.0 and 32.6 ns rising
    * - Leaves drawn apart leave the nets between them unwired, and the core never gets DRC or LVS.
        A side-by-side input pair passes LVS, so it cannot be the layout fault.
      - medium
-     - The core drawn as one cell with its own analog configuration; the layout fault a missing
-       via; the centroid checked by the project's rule script.
-     - the comparator, sources and control leaves are drawn (DRC clean, LVS match in scratch
-       configurations); the core top cell, its configuration and the layout fault are not built
-       yet (pending list); the rule script's drawn cases in tests/test_rules.py
+     - The core drawn as one cell (layout/core.py) with its own analog configuration
+       (signoff/cbsc_core.toml); the layout fault a via left out of vx's stack; the centroid and
+       the kit's rules that its deck misses checked by the project's rule script in make test.
+     - signoff/cbsc_core.toml: zero DRC errors, LVS match, core_transfer 24.9 to 34.9 ns over four
+       corners on the extracted core, fault caught; the rule script: 0 LU.b, 0 wide-metal and 0
+       centroid violations. The filter benches stay on the schematic core (next row)
    * - Filter transients of a whole run come to about 147 CPU-minutes before layout and faults,
        and a dc corner takes 30 minutes.
      - medium
      - Cause of the timestep failures first; dc runs fitted with the known pole over 12 periods;
        the control from standard cells.
      - timestep cause not found (design notes), so the 0.1 ns limit stays; the control takes 17%
-       less CPU a cycle; whole-run figures on the pending list as ci_time
-
+       less CPU a cycle. On the extracted core a period costs about twice as much, and a whole run
+       with the dc bench would pass CI's 120 minutes (design notes, Whole run on the extracted
+       core), so the filter benches stay on the schematic core; whole-run figures on the pending
+       list as ci_time and filter_extracted

@@ -32,39 +32,61 @@ and Castello, section II).
 
 ## Results
 
-All figures are from the schematic (the leaves' xschem netlists with estimated wire loads), made
-by the sign-off run of `make test` in a fresh clone on the evening of 2026-12-24, on the circuit of
-this version. That run could not read the dc bench at slow, whose measurement then needed five
-clean samples after a transfer off the pole's path. The slow dc figure below is the same run's
-waveforms read by the present measurement, which needs four. The leaves are drawn, but the core
-is not assembled or extracted yet, so no figure comes from a layout.
+The core (comparator, control and sources) is drawn as one cell and has a configuration of its
+own, signoff/cbsc_core.toml, whose figures come from the Magic-extracted layout. The filter's
+figures come from the schematic core with estimated wire loads, because the filter benches on the
+extracted core cost about twice the CPU and would run past CI's time (design notes, Whole run on
+the extracted core). All figures below are from the sign-off run of `make test` in a fresh clone
+on the night of 2026-12-24, on this version, except where a row names another run.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
-| gain_typical | 0.97 to 1.03 | 0.983 | typical | step |
-| gain | 0.97 to 1.03 | 0.980 to 0.986 | typical, slow, fast | step |
-| cutoff | 261 to 319 kHz | 290.0 to 290.3 kHz | typical, slow, fast | step |
-| dc_error | 2 mV or less | 0.90 mV at typical, 0.78 mV at slow, 0.92 mV at fast | typical, slow, fast | dc |
-| transfer_time | 40 ns or less | 28.2 to 33.8 ns at -40 C, 29.0 to 31.7 ns at 85 C | slow, 1.08 V, ten mismatch samples each | transfer |
-| noise | 700 uV rms or less | 459 uV rms (estimate from .noise) | typical, 85 C | noise |
-| supply_current | 100 uA or less | 76.2 uA | typical | supply |
+| gain_typical | 0.97 to 1.03 | 0.985 | typical | step |
+| gain | 0.97 to 1.03 | 0.982 to 0.989 | typical, slow, fast | step |
+| cutoff | 261 to 319 kHz | 290.0 to 290.5 kHz | typical, slow, fast | step |
+| dc_error | 2 mV or less | 0.72 mV at typical, 0.63 mV at slow, 0.94 mV at fast | typical, slow, fast | dc |
+| transfer_time | 40 ns or less | 20.3 to 23.5 ns at -40 C, 21.3 to 24.3 ns at 85 C | slow, 1.08 V, ten mismatch samples each | transfer |
+| noise | 700 uV rms or less | 472 uV rms (estimate from .noise) | typical, 85 C | noise |
+| supply_current | 100 uA or less | 70.1 uA | typical | supply |
 | comparator_delay | 3 ns or less | 2.13 ns | slow | comparator |
 | source_headroom | 0.8 V or more | 0.928 to 0.948 V | 1.08 V, -40 C, each process | sources |
-| coarse_overshoot (own) | 0.3 ns or more | 0.92 to 1.16 ns | typical, slow, fast | overshoot |
-| coarse_overshoot_mismatch (own) | 0.3 ns or more | 0.77 to 1.31 ns | slow and fast, -40 and 85 C, two samples each | overshoot |
+| coarse_overshoot (own) | 0.3 ns or more | 0.35 to 0.47 ns | typical, slow, fast | overshoot |
+| coarse_overshoot_mismatch (own) | 0.3 ns or more | 0.35 to 0.51 ns | slow and fast, -40 and 85 C, two samples each | overshoot |
 | step_late (own) | no late cycle | 0 | typical, slow, fast | step |
-| hold_step (own) | 1 mV or less | 2.9 to 4.3 mV, not met | typical, slow, fast | step |
-| hold_step_dc (own) | 1 mV or less | 3.2 to 4.6 mV, not met | typical, slow, fast | dc |
-| powerup (own) | 20 cycles or less | 16 cycles | slow | powerup |
+| hold_step (own) | 1 mV or less | 1.49 to 2.61 mV, not met | typical, slow, fast | step |
+| hold_step_dc (own) | 1 mV or less | 1.82 to 2.64 mV, not met | typical, slow, fast | dc |
+| powerup (own) | 20 cycles or less | 15 cycles | slow | powerup |
 | thd, model_agreement | model | not built | | |
 | testmode rows, logic and flow rows | | not built | | |
-| gain_1v0, cutoff_1v0 (stretch) | as above | 0.980, 290.1 kHz | typical at 1.0 V | step |
+| gain_1v0, cutoff_1v0 (stretch) | as above | 0.982, 290.1 kHz | typical at 1.0 V | step |
 
-The gain of 0.983 comes from the step bench, whose start is not yet settled. The dc bench's
-best-fit gain over five levels is 0.993 to 0.995 in the same run, and the design notes split the
-error (Gain error).
+The drawn core, in its own configuration (extracted layout, same run):
+
+| Check or row | Limit | Figure |
+|---|---|---|
+| DRC (kit's KLayout deck) | no error | 0 |
+| LVS (Magic and netgen) | match | match |
+| core_transfer (own): phi2's rise to S falling, 30 mV step either way into lumped network capacitors | 40 ns or less | 27.0 ns at typical, 34.0 ns at slow, 34.9 ns at slow and 85 C, 24.9 ns at fast |
+| layout fault (vx via left out) | caught by LVS | caught |
+| LU.b, wide-metal spacing, input-pair centroid (`make rules`, own script) | none | 0, 0, 0 |
+
+On the extracted core, the comparator bench gives 2.65 ns at slow, and one whole run with the
+filter benches on the extracted core (before the third held-output attempt) gave transfer times
+of 27.3 to 30.8 ns at -40 C and 29.9 to 37.0 ns at 85 C at slow (seven samples each), and a gain of 0.974 to 0.979; the
+design notes list its figures.
+
+The gain comes from the step bench, whose start is not yet settled. The dc bench's best-fit gain
+over five levels is 0.994 to 0.995 in the same run, and the design notes split the error (Gain
+error).
 
 Rows not met and parts not built stand in signoff/pending with their reasons.
+
+![Layout of cbsc_core](doc/core_layout.png)
+
+The core's layout (149.9 x 131.2 um): the comparator at the top, mirrored so that its outputs lie
+over the control at the lower left, the sources at the right with the MIM that decouples vbn, and
+the supply rails on the main channel between the sources and the comparator. The picture is written by
+`make plot` from build/gds/cbsc_core.gds.
 
 ## Ports
 
@@ -75,7 +97,7 @@ Rows not met and parts not built stand in signoff/pending with their reasons.
 | vcm | input | 0.6 V common-mode reference, also the sources' dump node |
 | iref | input | 2 uA bias current, sunk by the IP |
 | phi1, phi2 | input | 10 MHz non-overlapping clocks, 47 ns wide with 3 ns gaps |
-| vout | output | held output; sample it at the end of phi2, since it still moves by up to 4 mV after phi2 falls and back at phi1's fall |
+| vout | output | held output; sample it at the end of phi2, since spikes of up to 2.6 mV follow phi2's fall and phi1's fall |
 | late | output | high when the last transfer had not finished at phi2's fall, valid while phi2 is low |
 
 A deck that instantiates the IP (here as xip, with its output on net out and vdd and vcm as
@@ -97,8 +119,8 @@ needed only for a simulation that starts at full supply.
 | netlist/ | hand SPICE levels: cbsc_core.spice (comparator, control, sources) and cbsc_lpf.spice (the IP) |
 | bench/ | ngspice decks, one for each row of the specification that is built |
 | measure/ | Python measurements run after the decks, with their tests in tests/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| layout/ | KLayout scripts of the drawn leaves (comparator, sources, control) and the project's own rule script |
+| signoff/ | the sign-off configurations (cbsc_lpf.toml for the filter, cbsc_core.toml for the drawn core), the locked limits and the pending list |
+| layout/ | KLayout scripts of the drawn leaves (comparator, sources, control) and of the core that places and wires them (core.py), the picture script and the project's own rule script |
 | doc/ | design review and design notes |
 
 The control is drawn with the kit's standard-cell symbols (sg13g2_stdcells) for every gate with no
@@ -115,16 +137,19 @@ Step response at the typical corner, which prints the gain and the cutoff:
 
     make step
 
-All tests: the measurement scripts' tests, then the whole sign-off run:
+All tests: the measurement scripts' tests, the layout rule script, the drawn core's sign-off run
+and then the filter's:
 
     make test
 
 Outside CI, `make crossings` runs the block benches at the crossings of the ranges, and `make
 montecarlo` runs the transfer bench over 50 mismatch samples and writes its yield record to
-doc/montecarlo.txt. Each leaf's layout is written by `build/venv/bin/python -m layout.NAME
-build/gds/cbsc_NAME.gds`.
+doc/montecarlo.txt. `make gds` writes the layouts of the core and its three leaves to build/gds,
+and `make plot` the core's picture.
 
-`make test` ends with the sign-off verdict. Only a last line of SIGNOFF PASS is signed off.
+Sign-off is the machine's `signoff` command, which the project needs and does not contain.
+`make test` ends with the filter's sign-off verdict, after the core's. Only a last line of
+SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which
 CI prints. The continuous-integration script .ci/run installs the system packages and calls
 `make test`.
