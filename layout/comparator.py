@@ -1,7 +1,6 @@
 import math
 import sys
 from collections import defaultdict
-from pathlib import Path
 
 import klayout.db as db
 
@@ -410,14 +409,7 @@ def draw_comparator(cell, x=0.0, y=0.0):
 
 
 def main(path="build/gds/cbsc_comparator.gds"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("cbsc_comparator")
-    draw_comparator(cell)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"{path}: cbsc_comparator {box.width():.2f} x {box.height():.2f} um")
+    draw.write("cbsc_comparator", draw_comparator, path)
 
 
 if __name__ == "__main__":

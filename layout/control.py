@@ -2,7 +2,6 @@ import math
 import os
 import sys
 from collections import defaultdict
-from pathlib import Path
 
 import klayout.db as db
 
@@ -486,14 +485,7 @@ def draw_control(cell, x=0.0, y=0.0):
 
 
 def main(path="build/gds/cbsc_control.gds"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("cbsc_control")
-    draw_control(cell)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"{path}: cbsc_control {box.width():.2f} x {box.height():.2f} um")
+    draw.write("cbsc_control", draw_control, path)
 
 
 if __name__ == "__main__":

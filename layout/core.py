@@ -1,5 +1,4 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
@@ -145,40 +144,37 @@ def draw_core(core):
     ys, steering_top = track_ys(STEERING, control_box.top + 2 * STEP + WIRE)
     main_ys, channel_top = track_ys(MAIN, max(sources_box.top, steering_top) + 2 * STEP + WIRE)
     ys.update(main_ys)
-    width = comparator.dbbox()
-    at_comparator = db.DTrans(db.DTrans.M90, db.DVector(width.right + width.left, channel_top + 1.0 - width.bottom))
+    outline = comparator.dbbox()
+    at_comparator = db.DTrans(db.DTrans.M90, db.DVector(outline.right + outline.left, channel_top + 1.0 - outline.bottom))
     comparator_box = place(core, comparator, at_comparator)
 
     spans = {net: [LEFT] if net in LEFT_PINS else [] for net in ys}
     bottom_pins = []
 
-    # sources and comparator: Metal4 straight to the track
-    for drops, transform in ((SOURCES_DROPS, at_sources), (COMPARATOR_DROPS, at_comparator)):
-        for net, x, y, layer, route in drops:
-            point = transform * db.DPoint(x, y)
-            x, y = point.x, point.y
-            stack(core, x, y, layer, "Metal4")
-            end = ys[net] if route == "channel" else BOTTOM
-            draw.wire(core, "Metal4", x, y, x, end, WIRE)
-            if route == "channel":
-                land(core, spans[net], x, end)
-            else:
-                bottom_pins.append((net, x))
-
-    # control: Metal5 out of the leaf, Metal4 beyond it
-    for net, x, y, layer, route in CONTROL_DROPS:
-        point = at_control * db.DPoint(x, y)
-        x, y = point.x, point.y
-        stack(core, x, y, layer, "Metal5")
-        turn = control_box.top + STEP if route == "channel" else control_box.bottom - STEP
-        draw.wire(core, "Metal5", x, y, x, turn, WIRE)
-        draw.via(core, x, turn, "Metal4", "Metal5")
+    def finish(net, x, y, route):
+        """Metal4 from (x, y) to the net's track, or to the bottom edge."""
         end = ys[net] if route == "channel" else BOTTOM
-        draw.wire(core, "Metal4", x, turn, x, end, WIRE)
+        draw.wire(core, "Metal4", x, y, x, end, WIRE)
         if route == "channel":
             land(core, spans[net], x, end)
         else:
             bottom_pins.append((net, x))
+
+    # sources and comparator: Metal4 straight to the track
+    for drops, transform in ((SOURCES_DROPS, at_sources), (COMPARATOR_DROPS, at_comparator)):
+        for net, x, y, layer, route in drops:
+            point = transform * db.DPoint(x, y)
+            stack(core, point.x, point.y, layer, "Metal4")
+            finish(net, point.x, point.y, route)
+
+    # control: Metal5 out of the leaf, Metal4 beyond it
+    for net, x, y, layer, route in CONTROL_DROPS:
+        point = at_control * db.DPoint(x, y)
+        stack(core, point.x, point.y, layer, "Metal5")
+        turn = control_box.top + STEP if route == "channel" else control_box.bottom - STEP
+        draw.wire(core, "Metal5", point.x, point.y, point.x, turn, WIRE)
+        draw.via(core, point.x, turn, "Metal4", "Metal5")
+        finish(net, point.x, turn, route)
 
     # channel tracks
     for net, y in ys.items():
@@ -202,18 +198,10 @@ def draw_core(core):
 
     for name in ("Metal4", "Metal5"):
         draw.close_notches(core, name, 0.21)
-    return comparator_box
 
 
 def main(path="build/gds/cbsc_core.gds"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    core = layout.create_cell("cbsc_core")
-    draw_core(core)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-    box = core.dbbox()
-    print(f"{path}: cbsc_core {box.width():.2f} x {box.height():.2f} um")
+    draw.write("cbsc_core", draw_core, path)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -134,3 +135,15 @@ def share(counts, rows):
             shares[row][name] += 1
             totals[row] += 1
     return shares
+
+
+def write(name, function, path):
+    """Draw a top cell with function(cell) into a new layout and write it as GDS."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    function(cell)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"{path}: {name} {box.width():.2f} x {box.height():.2f} um")

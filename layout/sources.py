@@ -1,5 +1,4 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
@@ -387,14 +386,7 @@ def draw_sources(cell, x=0.0, y=0.0):
 
 
 def main(path="build/gds/cbsc_sources.gds"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("cbsc_sources")
-    draw_sources(cell)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"{path}: cbsc_sources {box.width():.2f} x {box.height():.2f} um")
+    draw.write("cbsc_sources", draw_sources, path)
 
 
 if __name__ == "__main__":
