@@ -290,7 +290,8 @@ Held-output step at phi2's fall
      turned the dummy on 0.1 ns after the first stage and left a 3 mV dip at phi1's fall.
 
    In the scratch deck this gave +2.50 and -1.29 mV at fast (+100 mV) and +1.21 and -0.98 mV at
-   slow (0 mV), against 5.50 and 2.35 mV with attempt 2. The step bench gives:
+   slow (0 mV), against 5.50 and 2.35 mV with attempt 2. The step bench (signoff sim of 2026-12-24
+   night, schematic, on that version, before the threshold resistor was narrowed) gives:
 
    ========  =========  =========  =========  ==========  ==========
    Corner    Hold step  Before     Gain       Cutoff      Late

@@ -70,10 +70,11 @@ The drawn core, in its own configuration (extracted layout, same run):
 | layout fault (vx via left out) | caught by LVS | caught |
 | LU.b, wide-metal spacing, input-pair centroid (`make rules`, own script) | none | 0, 0, 0 |
 
-On the extracted core, the comparator bench gives 2.65 ns at slow, and one whole run with the
-filter benches on the extracted core (before the third held-output attempt) gave transfer times
-of 27.3 to 30.8 ns at -40 C and 29.9 to 37.0 ns at 85 C at slow (seven samples each), and a gain of 0.974 to 0.979; the
-design notes list its figures.
+One whole run with the filter benches on the extracted core, a fresh-clone run of 2026-12-24
+night on the version before the third held-output attempt, gave a comparator delay of 2.65 ns at
+slow, transfer times of 27.3 to 30.8 ns at -40 C and 29.9 to 37.0 ns at 85 C at slow (seven
+samples each) and a gain of 0.974 to 0.979. It was ended before its report, since its dc bench
+ran past its limit; the design notes list its figures (Whole run on the extracted core).
 
 The gain comes from the step bench, whose start is not yet settled. The dc bench's best-fit gain
 over five levels is 0.994 to 0.995 in the same run, and the design notes split the error (Gain
