@@ -15,6 +15,10 @@ rin vin_source vin 1k
 .control
 shell rm -f transfer.dat
 save phi2 vdd late xdut.vx xdut.xcore.s xdut.xcore.e1u xdut.xcore.e1d xdut.xcore.e2u xdut.xcore.e2d
+* The figure is a time in ns, so this run keeps reltol at ngspice's default of 1e-3 in place of the
+* configuration's 1e-4, which the step and dc benches need for their millivolts. It halves the
+* run's CPU time and moved worst_ns by -0.02 ns at -40 C and -0.31 ns at 85 C on sample 1 (design notes).
+option reltol=1e-3
 tran 0.1n 3200n
 set wr_singlescale
 set wr_vecnames
