@@ -13,7 +13,7 @@ DRAWN := cbsc_core cbsc_comparator cbsc_control cbsc_replica cbsc_finegate cbsc_
 DRAWN_NETLISTS := $(addprefix build/drawn/,$(addsuffix .spice,$(DRAWN)))
 GDS := $(addprefix build/gds/,$(addsuffix .gds,cbsc_core cbsc_comparator cbsc_control cbsc_sources))
 
-.PHONY: all netlist gds plot rules venv test scripts signoff step montecarlo crossings lock clean
+.PHONY: all netlist gds plot rules venv test scripts signoff step montecarlo crossings reset flow lock clean
 
 all: netlist gds
 
@@ -69,6 +69,13 @@ test: netlist gds scripts rules
 # step response at typical: gain and cutoff
 step: netlist venv
 	signoff sim $(CONFIG) step --corner typical --at vdd=1.2 -j 1 --out build/step
+
+# test-mode logic: unknown outputs after reset in Icarus, then the stock OpenROAD flow in build/flow
+reset: venv
+	$(PYTHON) -m measure.reset
+
+flow: venv
+	$(PYTHON) -m flow.run
 
 # transfer time with 50 mismatch samples at slow, -40 and 85 C; not part of CI
 MONTECARLO := signoff sim $(CONFIG) transfer --samples 50 -j $(JOBS) --out build/montecarlo
