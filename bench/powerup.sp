@@ -1,5 +1,6 @@
 * Power-up of the CBSC lowpass filter from a zero supply
 
+.include ../netlist/cbsc_core.spice
 .include ../netlist/cbsc_lpf.spice
 
 * SUPPLY AND BIAS, 1 US RAMP FROM ZERO

@@ -1,5 +1,6 @@
 * Step response of the CBSC lowpass filter
 
+.include ../netlist/cbsc_core.spice
 .include ../netlist/cbsc_lpf.spice
 .include fixture.spice
 

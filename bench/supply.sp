@@ -1,5 +1,6 @@
 * Average supply current of the CBSC lowpass filter on the test sine
 
+.include ../netlist/cbsc_core.spice
 .include ../netlist/cbsc_lpf.spice
 .include fixture.spice
 

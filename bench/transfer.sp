@@ -1,5 +1,6 @@
 * Charge-transfer time of the CBSC lowpass filter at the steepest slope of a 100 kHz sine
 
+.include ../netlist/cbsc_core.spice
 .include ../netlist/cbsc_lpf.spice
 .include fixture.spice
 

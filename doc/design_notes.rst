@@ -57,6 +57,59 @@ Timestep failures at vcm
    A 0.5 pF cap_cmim decoupling vcm inside the network is kept, since it
    holds vcm against the S2 charge step that the pin's 1 kOhm would pass.
 
+   A later look (2026-12-25, copies of the CI transfer deck at slow, sample 1, cut to five periods,
+   and of the step deck at fast) found what the message hides. With ngspice's ``set ngdebug`` the
+   failing runs print "non-convergence, node vcm is nan" at every iteration after the first
+   failure: one Newton iterate turns every node into NaN, and ngspice goes on from that iterate, so
+   each smaller step fails again down to 6.25e-22 s. vcm is named because it is the first node of
+   the matrix. The shortest reproduction is the five-period transfer deck at reltol 1e-3 and a
+   0.5 ns limit, which stops at 166.6 ns (16.6 ns into a phi2) after 17 CPU-seconds; failing runs
+   take 9 to 12 iterations a time point before they stop, against 3 in a clean run. With every
+   rppd replaced by a linear resistor of the same value it still stops, so the NaN comes from a
+   PSP103 evaluation; which device could not be read from ngspice. What else was tried at the
+   0.5 ns limit, and its outcome at slow (five periods) and at fast (step bench):
+
+   ================================== ==========================================
+   Change                             Outcome
+   ================================== ==========================================
+   cshunt 1e-17, 1e-16, 1e-15 F       stops at 65 to 460 ns
+   rshunt 1e12 Ohm                    stops at 167 ns
+   rshunt 1e9 Ohm                     runs through (but loads vx with 1 nA)
+   trap in place of gear, reltol 1e-3 runs through at slow, stops at fast at 259 ns
+   KLU in place of Sparse 1.3         runs further, stops at slow (758 ns) and fast
+   pivrel 0.1, pivtol 1e-10           no operating point
+   reltol 1e-4 (the configuration's)  runs through with Sparse, stops at fast with KLU
+   ================================== ==========================================
+
+   So the 0.1 ns limit stays. It is not what makes a cycle costly: at slow a period takes about
+   4,600 Newton iterations, and 86% of the CPU time is the devices' load, about 3.8 ms an
+   iteration for the 380 MOS of the schematic filter.
+
+Cost of a run
+   Transfer time is a figure in nanoseconds, and the transfer bench now runs at reltol 1e-3, while
+   the step and dc benches keep the configuration's 1e-4 for their millivolts. On sample 1 at slow
+   the full transfer run took 320 and 290 CPU-seconds at -40 and 85 C, about half of the 1e-4 runs,
+   and worst_ns moved from 21.74 to 21.72 ns and from 22.23 to 21.93 ns. The step bench at fast
+   shows why the millivolt benches keep 1e-4: at 1e-3 its gain moved by 0.0001 but its held-output
+   step by 0.4 mV (2.21 against 2.61 mV).
+
+   The dc bench ran its ten runs one after the other in one ngspice, 40 minutes at one corner on the
+   schematic, and past its 90-minute limit on the extracted core on a loaded machine (Whole run on
+   the extracted core), over the 20 minutes that a bench may take. It is
+   now a command (bench/dc.py) that writes the ten runs of bench/dc.sp into folders of their own
+   and runs them five at a time, each in its own single-threaded ngspice, then fits them together
+   with measure.dcfit as before. At typical on the schematic it reads the same 0.72 mV and
+   1.96 mV as the single-ngspice bench, and took 6 minutes of wall time on a loaded machine.
+   signoff gives a command the netlist of one cell, so the dc command takes the core's (with its
+   wire estimates, or extracted where the configuration gives its layout) and includes the network
+   and the filter's top level from the project. On the extracted core it gives the fine latch's
+   .nodeset under the extracted name (xcontrol_ff), since signoff maps schematic names only in
+   decks.
+
+   On the extracted core a period costs about 1.36 times the schematic's (five periods of the
+   transfer deck at slow: 22,274 iterations and 139 CPU-seconds against 23,125 and 102), from the
+   extracted core's 503 MOS against 380 and its 1,692 wiring capacitors.
+
 Repeated time rows
    In the CI run of 2026-12-24 the DC script refused one run at slow because its table printed
    the breakpoint 2.4972 us three times: ngspice settles at a breakpoint and may print it more than
@@ -670,6 +723,46 @@ Whole run on the extracted core
    transfer run of 32 periods took 17 to 20 minutes, against about 12 on the schematic, so the filter benches on the extracted core cost about twice the CPU of
    the schematic and a whole run would pass CI's 120 minutes. The sign-off configuration therefore
    keeps the filter benches on the schematic core, while the core's own configuration runs on the
-   extracted layout. The gain at slow is 0.0037 above its limit on the extracted core, against
+   extracted layout. With the dc bench's runs side by side (Cost of a run) the dc bench was run
+   again on the extracted core, and there it gives no figure at slow and fast (next note). The gain at slow is 0.0037 above its limit on the extracted core, against
    0.0120 on the schematic, so the extracted core takes about 0.8% of gain, most of it through the
    longer fine decision.
+
+Extracted core off the pole's path at vcm
+   The dc bench on the extracted core (signoff sim, 2026-12-25, this version) reads 1.25 mV at
+   typical, against 0.72 mV on the schematic, and gives no figure at slow and fast. There the run
+   that approaches the level at vcm from above leaves the pole's path in the cycle after vout
+   crosses vcm. The outputs held at the end of each phi2, in mV from vcm, are:
+
+   ====== ============================================================================
+   Corner Run 5 (level 0, start 20 mV above)
+   ====== ============================================================================
+   slow   14.12, 10.75, 7.95, 5.63, 3.69, 2.09, 0.75, -0.36, -2.57, -2.21, -2.82, -3.41
+   fast   14.14, 11.18, 8.71, 6.67, 4.99, 3.58, 2.41, 1.43, 0.62, -1.63, -1.02, -1.23
+   ====== ============================================================================
+
+   One transfer goes about 2 mV further than the pole's path and the next one comes partly back, so the
+   fit leaves 1.03 mV at slow and 1.21 mV at fast, and dcfit refuses the run, as it must. No cycle is late. The runs at
+   the other four levels, and this level from below, follow the pole. Near vcm the phi2 step of
+   vx is smallest, so the direction decision is taken on the smallest input, and the extracted
+   core adds the wiring between vout, vcm and the comparator. The cause is not found yet, so the
+   filter benches stay on the schematic core (filter_extracted on the pending list).
+
+Test-mode logic
+---------------
+
+Clock waveform lost in the flow
+   The stock flow's global-route step writes its own SDC and re-creates the clock there without
+   its waveform, so from then on phi1 reads as a 50% clock. flow/constraint.sdc therefore gives
+   phi1 a plain 100 ns period and writes every constraint against phi1's fall, the edge that every
+   flop takes.
+
+Failed flow steps that pass
+   The stock flow's make targets pipe OpenROAD through tee, so a script that stops with an error
+   does not fail make. flow/run.py requires every slack line and the routing violation count, and
+   fails when one is missing.
+
+Routing tracks
+   On the platform's own tracks the flow took 2 min 42 s and 232 CPU-seconds. With the tracks on
+   the cells' grid (0.48 um in x, 0.42 um in y) global routing fell from 42 to 8 s and detailed
+   routing from 41 to 16 s, and the whole flow took 2 min 2 s and 134 CPU-seconds on two threads.

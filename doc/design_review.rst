@@ -154,8 +154,10 @@ sign-off run is named.
      - medium
      - Cause of the timestep failures first; dc runs fitted with the known pole over 12 periods;
        the control from standard cells.
-     - timestep cause not found (design notes), so the 0.1 ns limit stays; the control takes 17%
-       less CPU a cycle. On the extracted core a period costs about twice as much, and a whole run
-       with the dc bench would pass CI's 120 minutes (design notes, Whole run on the extracted
-       core), so the filter benches stay on the schematic core; whole-run figures on the pending
-       list as ci_time and filter_extracted
+     - the timestep failures come from a NaN in one Newton iterate, which ngspice keeps (design
+       notes, Timestep failures at vcm), so the 0.1 ns limit stays; the control takes 17% less CPU
+       a cycle; the transfer bench at reltol 1e-3 takes half the CPU; the dc bench runs its ten
+       runs side by side (design notes, Cost of a run). On the extracted core the dc bench gives
+       no figure at slow and fast (design notes, Extracted core off the pole's path at vcm), so
+       the filter benches stay on the schematic core; on the pending list as ci_time and
+       filter_extracted

@@ -1,6 +1,6 @@
 * CBSC first-order lowpass filter
 
-.include cbsc_core.spice
+* The core is cbsc_core.spice beside this file, or the extracted layout of the same name.
 
 .subckt cbsc_lpf vdd vss vin vcm iref phi1 phi2 vout late
 xnetwork vdd vss phi1 phi2 vin vcm vx vout en1 cbsc_network

@@ -34,9 +34,9 @@ and Castello, section II).
 
 The core (comparator, control and sources) is drawn as one cell and has a configuration of its
 own, signoff/cbsc_core.toml, whose figures come from the Magic-extracted layout. The filter's
-figures come from the schematic core with estimated wire loads, because the filter benches on the
-extracted core cost about twice the CPU and would run past CI's time (design notes, Whole run on
-the extracted core). All figures below are from the sign-off run of `make test` in a fresh clone
+figures come from the schematic core with estimated wire loads. On the extracted core the dc bench
+gives no figure at slow and fast, where one run leaves the pole's path as vout crosses vcm (design
+notes, Extracted core off the pole's path at vcm). All figures below are from the sign-off run of `make test` in a fresh clone
 on the night of 2026-12-24, on this version, except where a row names another run.
 
 | Row | Limit | Figure | Corners | Bench |
@@ -109,20 +109,41 @@ latch, the one latch that phi1 does not clear, a state for the operating point:
     .ic v(xip.vx)={vdd} v(out)={vcm}
     .nodeset v(xip.xcore.xcontrol.ff)=0 v(xip.xcore.xcontrol.ffb)={vdd}
 
+With the extracted core the latch's nets are xip.xcore.xcontrol_ff and xip.xcore.xcontrol_ffb.
+
 The IP itself powers up from zero supply with no initial state (power-up bench); the lines are
 needed only for a simulation that starts at full supply.
+
+## Test mode
+
+cbsc_testmode (rtl/cbsc_testmode.sv) screens parts at 1.08 V. It is clocked at phi1's fall, when
+`late` is stable, and synchronises test_en and the release of rst_n to that edge. While test_en is
+high it counts the late cycles in each 64-cycle window and then shifts a frame out on scan_out, a
+start bit of 1 and the 7-bit count with the MSB first, while the next window counts. When test_en
+falls the frame in flight finishes and the partial window is dropped.
+
+| Port | Direction | Function |
+|---|---|---|
+| phi1 | input | the filter's phi1; every flop takes its fall |
+| rst_n | input | reset, asserted low at once and released on phi1's fall |
+| test_en | input | counting on while high |
+| late | input | the filter's late output |
+| scan_out | output | frames of eight bits, 0 between frames |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaves: cbsc_network, cbsc_comparator, cbsc_control, cbsc_sources, and the control's own gates cbsc_replica and cbsc_finegate |
-| netlist/ | hand SPICE levels: cbsc_core.spice (comparator, control, sources) and cbsc_lpf.spice (the IP) |
-| bench/ | ngspice decks, one for each row of the specification that is built |
+| netlist/ | hand SPICE levels: cbsc_core.spice (comparator, control, sources) and cbsc_lpf.spice (the IP, which takes the core from cbsc_core.spice or from the extracted layout) |
+| bench/ | ngspice decks, one for each row of the specification that is built, and dc.py, which runs the dc deck's ten runs side by side |
 | measure/ | Python measurements run after the decks, with their tests in tests/ |
 | signoff/ | the sign-off configurations (cbsc_lpf.toml for the filter, cbsc_core.toml for the drawn core), the locked limits and the pending list |
 | layout/ | KLayout scripts of the drawn leaves (comparator, sources, control) and of the core that places and wires them (core.py), the picture script and the project's own rule script |
-| doc/ | design review and design notes |
+| rtl/ | cbsc_testmode.sv, the test-mode logic that counts late cycles and shifts the count out on scan_out |
+| tb/ | the test-mode logic's reset test in Icarus |
+| flow/ | the script and settings that run the kit's stock OpenROAD flow on the test-mode logic |
+| doc/ | design review, design notes and the Monte Carlo record |
 
 The control is drawn with the kit's standard-cell symbols (sg13g2_stdcells) for every gate with no
 special job. Their transistor netlists come from the kit's sg13g2_stdcell SPICE library, which the
@@ -131,7 +152,8 @@ sign-off configuration includes in every simulation.
 ## Running it
 
 The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), GNU
-make, Python 3 with venv, and the sign-off tool `signoff`. Python packages (numpy, scipy, pytest, klayout) are
+make, Python 3 with venv, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (for the test-mode logic), and the sign-off tool `signoff`. Python packages (numpy, scipy, pytest, klayout) are
 installed into build/venv from PyPI by the make targets that need them.
 
 Step response at the typical corner, which prints the gain and the cutoff:
@@ -145,7 +167,8 @@ and then the filter's:
 
 Outside CI, `make crossings` runs the block benches at the crossings of the ranges, and `make
 montecarlo` runs the transfer bench over 50 mismatch samples and writes its yield record to
-doc/montecarlo.txt. `make gds` writes the layouts of the core and its three leaves to build/gds,
+doc/montecarlo.txt. `make reset` runs the test-mode logic's reset test in Icarus, and `make flow`
+the kit's stock OpenROAD flow on it. `make gds` writes the layouts of the core and its three leaves to build/gds,
 and `make plot` the core's picture.
 
 Sign-off is the machine's `signoff` command, which the project needs and does not contain.
