@@ -748,6 +748,10 @@ Extracted core off the pole's path at vcm
    core adds the wiring between vout, vcm and the comparator. The cause is not found yet, so the
    filter benches stay on the schematic core (filter_extracted on the pending list).
 
+   The power-up bench ran beside it on the extracted core. At fast vout settled in 18 cycles; at
+   slow ngspice had not finished after 30 minutes on the loaded machine, so the extracted core has
+   no power-up figure at the row's corner.
+
 Test-mode logic
 ---------------
 
