@@ -743,10 +743,30 @@ Extracted core off the pole's path at vcm
 
    One transfer goes about 2 mV further than the pole's path and the next one comes partly back, so the
    fit leaves 1.03 mV at slow and 1.21 mV at fast, and dcfit refuses the run, as it must. No cycle is late. The runs at
-   the other four levels, and this level from below, follow the pole. Near vcm the phi2 step of
-   vx is smallest, so the direction decision is taken on the smallest input, and the extracted
-   core adds the wiring between vout, vcm and the comparator. The cause is not found yet, so the
-   filter benches stay on the schematic core (filter_extracted on the pending list).
+   the other four levels, and this level from below, follow the pole.
+
+   The run at slow was repeated with the loop's nets saved (scratch copy of the dc deck, same
+   netlist). Times are in ns after phi2 rises:
+
+   ===== ================ =========== ========= ========= =======
+   Cycle vout at the end  Coarse      Fine      S falls   Path
+   ===== ================ =========== ========= ========= =======
+   7     -0.36 mV         down at 6.1 up at 9.0 20.7      normal
+   8     -2.57 mV         none        down at 5.7 12.5    fine only
+   9     -2.21 mV         up at 5.3   down at 6.5 7.0     reversed
+   10    -2.82 mV         down at 5.5 up at 8.6 20.1      normal
+   11    -3.41 mV         up at 5.3   down at 5.9 7.3     reversed
+   ===== ================ =========== ========= ========= =======
+
+   In cycle 8 the comparator has already passed the coarse threshold, moved by V_e, when the
+   direction is stored, so there is no coarse phase, and the fine phase runs in the direction of
+   travel up to the fine threshold, which lies V_f beyond the reference, and on for the fine
+   decision. The transfer then ends past the reference, and the next cycles reverse. So the
+   threshold shifts make a dead band once the transfer needed is smaller than V_e, and on the
+   extracted core, with its longer fine decision, the overshoot of a fine-only transfer is large
+   enough to leave the pole's path by about 2 mV. Why only this level shows it within the run's 12
+   periods is not known yet, and no fix was tried. The filter benches therefore stay on the
+   schematic core (filter_extracted on the pending list).
 
    The power-up bench ran beside it on the extracted core. At fast vout settled in 18 cycles; at
    slow ngspice had not finished after 30 minutes on the loaded machine, so the extracted core has
