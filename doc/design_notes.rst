@@ -760,8 +760,8 @@ Extracted core off the pole's path at vcm
 
    In cycle 8 the comparator has already passed the coarse threshold, moved by V_e, when the
    direction is stored, so there is no coarse phase, and the fine phase runs in the direction of
-   travel up to the fine threshold, which lies V_f beyond the reference, and on for the fine
-   decision. The transfer then ends past the reference, and the next cycles reverse. So the
+   travel instead of back. The transfer then ends past the reference, and the next cycles
+   reverse. Whether the fine shift then points the wrong way was not looked into. So the
    threshold shifts make a dead band once the transfer needed is smaller than V_e, and on the
    extracted core, with its longer fine decision, the overshoot of a fine-only transfer is large
    enough to leave the pole's path by about 2 mV. Why only this level shows it within the run's 12
