@@ -772,6 +772,32 @@ Extracted core off the pole's path at vcm
    slow ngspice had not finished after 30 minutes on the loaded machine, so the extracted core has
    no power-up figure at the row's corner.
 
+Monte Carlo record
+------------------
+
+Transfer time over 100 samples
+   ``make montecarlo`` ran the transfer bench over 50 fixed-seed samples at slow, 1.08 V, at -40
+   and 85 C, on the schematic core, on 2026-12-25 (six runs at a time, 2 hours of wall time on a
+   machine shared with other runs). The transfer bench and the circuit were those of this version;
+   the record is doc/montecarlo.txt.
+
+   ============ ======= ================================ =========================
+   Temperature  Met     Finished transfers (ns)          Miss
+   ============ ======= ================================ =========================
+   -40 C        50/50   19.69 to 27.17, mean 22.08       none
+   85 C         49/50   21.21 to 25.18, mean 22.86       sample 17, cycle 9
+   ============ ======= ================================ =========================
+
+   The miss is the fine-only transfer of the dc bench on the extracted core (Extracted core off
+   the pole's path at vcm). In cycle 9 of sample 17 the vx step at phi2's start is 0.23 mV, under
+   the coarse shift, so no coarse phase runs and the fine phase runs down from 5.1 to 11.8 ns.
+   The next two cycles run up. The transfer ends before phi2 falls and no cycle is late, but it does
+   not retrace a coarse overshoot, so the transfer bench counts it as unfinished (100 ns), as it
+   counts any transfer that does not end on a fine retrace.
+
+   The make target now writes the record even though signoff sim exits 1 on a missed sample. The
+   record is refused unless every one of the 50 samples at each temperature gave a value.
+
 Test-mode logic
 ---------------
 

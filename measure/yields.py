@@ -49,6 +49,16 @@ def read_values(path, bounds):
     return groups
 
 
+def require_samples(groups, count):
+    """A run that gave no value leaves a gap in its place's samples, which fails here."""
+    for (row, place), samples in sorted(groups.items()):
+        numbers = sorted(sample for sample, _ in samples)
+        if numbers != list(range(1, count + 1)):
+            missing = sorted(set(range(1, count + 1)) - set(numbers))
+            raise MeasureError(f"{row} at {place}: {len(numbers)} samples, {count} expected"
+                               + (f"; no value from sample {', '.join(map(str, missing[:10]))}" if missing else ""))
+
+
 def summary(groups, bounds):
     """One line for each row and place: samples met, the worst figure and its sample."""
     lines = []
@@ -76,10 +86,14 @@ def main(argv=None):
     parser.add_argument("values")
     parser.add_argument("config", nargs="+")
     parser.add_argument("--command", required=True)
+    parser.add_argument("--samples", type=int, help="samples that every row and place must have, numbered from 1")
     arguments = parser.parse_args(argv)
     try:
         bounds = limits(arguments.config)
-        lines = summary(read_values(arguments.values, bounds), bounds)
+        groups = read_values(arguments.values, bounds)
+        if arguments.samples is not None:
+            require_samples(groups, arguments.samples)
+        lines = summary(groups, bounds)
     except MeasureError as error:
         sys.exit(f"yields: {error}")
     print(f"Monte Carlo yields from `{arguments.command}`, run on {datetime.date.today().isoformat()}")

@@ -101,3 +101,30 @@ def test_no_samples(folder):
 
 def test_wrong_columns(folder):
     assert "no row, where and value" in failure(folder, "a,b,c\n1,2,3\n")
+
+
+# SAMPLE COUNT
+
+def counted(folder, lines, count):
+    (folder / "limits.toml").write_text(CONFIG)
+    (folder / "values.csv").write_text(HEADER + "".join(line + "\n" for line in lines))
+    yields.main([str(folder / "values.csv"), str(folder / "limits.toml"), "--command", "x", "--samples", str(count)])
+
+
+def test_every_sample_present(folder, capsys):
+    counted(folder, TRANSFER[:3], 3)
+    assert "2 of 3 samples met" in capsys.readouterr().out
+
+
+def test_missing_sample_fails(folder):
+    lines = [TRANSFER[0], TRANSFER[2]]
+    with pytest.raises(SystemExit) as stop:
+        counted(folder, lines, 3)
+    assert "no value from sample 2" in str(stop.value.code)
+
+
+def test_short_place_fails(folder):
+    """The 85 C place has one sample of three."""
+    with pytest.raises(SystemExit) as stop:
+        counted(folder, TRANSFER, 3)
+    assert "temp=85" in str(stop.value.code) and "1 samples, 3 expected" in str(stop.value.code)
