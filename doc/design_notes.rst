@@ -777,7 +777,7 @@ Monte Carlo record
 
 Transfer time over 100 samples
    ``make montecarlo`` ran the transfer bench over 50 fixed-seed samples at slow, 1.08 V, at -40
-   and 85 C, on the schematic core, on 2026-12-25 (six runs at a time, 2 hours of wall time on a
+   and 85 C, on the schematic core, on 2026-12-25 (six runs at a time, 2.3 hours of wall time on a
    machine shared with other runs). The transfer bench and the circuit were those of this version;
    the record is doc/montecarlo.txt.
 
