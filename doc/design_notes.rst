@@ -106,6 +106,11 @@ Cost of a run
    .nodeset under the extracted name (xcontrol_ff), since signoff maps schematic names only in
    decks.
 
+   The fresh-clone CI run of 2026-12-25 morning (.ci/run, empty HOME, 8 cores) took 44 minutes of
+   wall time and 296 CPU-minutes, against 81 minutes and 426 CPU-minutes the night before. The dc
+   bench took 16 to 17 minutes a corner. While the three dc corners ran their five runs each, the
+   machine carried about 20 ngspice runs, and the step runs beside them took 20 to 21 minutes.
+
    On the extracted core a period costs about 1.36 times the schematic's (five periods of the
    transfer deck at slow: 22,274 iterations and 139 CPU-seconds against 23,125 and 102), from the
    extracted core's 503 MOS against 380 and its 1,692 wiring capacitors.

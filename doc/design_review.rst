@@ -62,7 +62,9 @@ First review
    * - The benches as first planned missed 30 minutes of CI.
      - medium
      - Benches sized in cycles. CPU per cycle is recorded from the first typical run.
-     - whole CI runs of 2026-12-24: 44 to 50 minutes wall and 238 to 269 CPU-minutes on 8 cores,
+     - whole CI runs of 2026-12-24: 44 to 50 minutes wall and 238 to 269 CPU-minutes on 8 cores;
+       of 2026-12-25 morning, with the core drawn and the test-mode logic: 44 minutes and 296
+       CPU-minutes,
        over the specification's 30-minute aim (on the pending list as ci_time)
 
 Second review
@@ -126,10 +128,13 @@ sign-off run is named.
    * - The timing table closed with 2.2 ns of margin and a fine-phase error of about 0.7 mV.
      - high
      - A second shift against the fine ramp (0.1 uA, about 0.2 mV) stops the fine phase early.
-     - transfer at slow with ten mismatch samples each (sign-off run of 2026-12-24 night): 20.3
-       to 23.5 ns at -40 C, 21.3 to 24.3 ns at 85 C, every transfer finished; on the extracted core
-       27.3 to 30.8 ns and 29.9 to 37.0 ns (seven samples at each temperature); dc on the extracted core stopped
-       at its 90-minute limit
+     - transfer at slow with ten mismatch samples each (sign-off run of 2026-12-25 morning): 20.4
+       to 23.7 ns at -40 C, 21.3 to 24.2 ns at 85 C, every transfer finished; on the extracted core
+       27.3 to 30.8 ns and 29.9 to 37.0 ns (seven samples at each temperature, run of 2026-12-24
+       night). The Monte Carlo record (50 samples at each temperature, schematic) meets 99 of 100;
+       the miss, and the dc bench on the extracted core at slow and fast, are a fine-only transfer
+       when the vx step lies inside the coarse shift, a dead band of the shifts that is not fixed
+       yet (design notes, Extracted core off the pole's path at vcm)
    * - vout steps by +6 to +16 mV at phi2's fall and keeps the step into the next phi2, so falling
        transfers take longer, and the transfer bench ran only the rising crossing.
      - high

@@ -37,7 +37,7 @@ own, signoff/cbsc_core.toml, whose figures come from the Magic-extracted layout.
 figures come from the schematic core with estimated wire loads. On the extracted core the dc bench
 gives no figure at slow and fast, where one run leaves the pole's path as vout crosses vcm (design
 notes, Extracted core off the pole's path at vcm). All figures below are from the sign-off run of `make test` in a fresh clone
-on the night of 2026-12-24, on this version, except where a row names another run.
+on the morning of 2026-12-25, on this version, except where a row names another run.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
@@ -45,7 +45,8 @@ on the night of 2026-12-24, on this version, except where a row names another ru
 | gain | 0.97 to 1.03 | 0.982 to 0.989 | typical, slow, fast | step |
 | cutoff | 261 to 319 kHz | 290.0 to 290.5 kHz | typical, slow, fast | step |
 | dc_error | 2 mV or less | 0.72 mV at typical, 0.63 mV at slow, 0.94 mV at fast | typical, slow, fast | dc |
-| transfer_time | 40 ns or less | 20.3 to 23.5 ns at -40 C, 21.3 to 24.3 ns at 85 C | slow, 1.08 V, ten mismatch samples each | transfer |
+| transfer_time | 40 ns or less | 20.4 to 23.7 ns at -40 C, 21.3 to 24.2 ns at 85 C | slow, 1.08 V, ten mismatch samples each | transfer |
+| transfer_time, Monte Carlo (`make montecarlo`, 2026-12-25) | 40 ns or less | 50 of 50 samples met at -40 C (worst 27.2 ns), 49 of 50 at 85 C (one fine-only transfer, counted unfinished) | slow, 1.08 V, 50 mismatch samples each | transfer |
 | noise | 700 uV rms or less | 472 uV rms (estimate from .noise) | typical, 85 C | noise |
 | supply_current | 100 uA or less | 70.1 uA | typical | supply |
 | comparator_delay | 3 ns or less | 2.13 ns | slow | comparator |
@@ -57,7 +58,11 @@ on the night of 2026-12-24, on this version, except where a row names another ru
 | hold_step_dc (own) | 1 mV or less | 1.82 to 2.64 mV, not met | typical, slow, fast | dc |
 | powerup (own) | 20 cycles or less | 15 cycles | slow | powerup |
 | thd, model_agreement | model | not built | | |
-| testmode rows, logic and flow rows | | not built | | |
+| logic_reset | no unknown output | 0 | none (Icarus) | logic |
+| flow_setup, flow_hold | 0 ns or more | 39.04 ns, 0.120 ns | the flow's slow and fast corners, 5% derate | flow |
+| flow_violations | none | 0 | | flow |
+| logic_bench (cocotb bench around the model) | | not built | | |
+| testmode_nominal, testmode_short, testmode_fails | | not built (d_cosim bench) | | |
 | gain_1v0, cutoff_1v0 (stretch) | as above | 0.982, 290.1 kHz | typical at 1.0 V | step |
 
 The drawn core, in its own configuration (extracted layout, same run):
@@ -74,7 +79,10 @@ One whole run with the filter benches on the extracted core, a fresh-clone run o
 night on the version before the third held-output attempt, gave a comparator delay of 2.65 ns at
 slow, transfer times of 27.3 to 30.8 ns at -40 C and 29.9 to 37.0 ns at 85 C at slow (seven
 samples each) and a gain of 0.974 to 0.979. It was ended before its report, since its dc bench
-ran past its limit; the design notes list its figures (Whole run on the extracted core).
+ran past its limit; the design notes list its figures (Whole run on the extracted core). With
+the dc runs side by side, the dc bench on the extracted core reads 1.25 mV at typical and gives no
+figure at slow and fast, where a fine-only transfer leaves the pole's path as vout crosses vcm
+(signoff sim of 2026-12-25, design notes, Extracted core off the pole's path at vcm).
 
 The gain comes from the step bench, whose start is not yet settled. The dc bench's best-fit gain
 over five levels is 0.994 to 0.995 in the same run, and the design notes split the error (Gain
