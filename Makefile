@@ -78,14 +78,15 @@ flow: venv
 	$(PYTHON) -m flow.run
 
 # transfer time with 50 mismatch samples at slow, -40 and 85 C; not part of CI
-MONTECARLO := signoff sim $(CONFIG) transfer --samples 50 -j $(JOBS) --out build/montecarlo
+MONTECARLO_SAMPLES := 50
+MONTECARLO := signoff sim $(CONFIG) transfer --samples $(MONTECARLO_SAMPLES) -j $(JOBS) --out build/montecarlo
 
 # signoff sim exits 1 when a sample misses its row; the record lists the misses, and fails unless
 # every sample gave a value
 montecarlo: netlist venv
 	-$(MONTECARLO)
 	$(PYTHON) -m measure.yields build/montecarlo/spec/values.csv signoff/cbsc_lpf.limits.toml signoff/cbsc_lpf.toml \
-	  --samples 50 --command "make montecarlo ($(MONTECARLO))" > doc/montecarlo.txt
+	  --samples $(MONTECARLO_SAMPLES) --command "make montecarlo ($(MONTECARLO))" > doc/montecarlo.txt
 
 # each block's shortest bench at the crossings of the ranges; not part of CI
 crossings: netlist venv

@@ -1,9 +1,6 @@
-"""The dc bench: ten runs of bench/dc.sp side by side, then measure.dcfit on their tables.
+"""The dc bench's ten runs side by side, fitted together by measure.dcfit.
 
-signoff runs this command once for each corner, in $SIGNOFF_DIR, with the corner's models in
-$SIGNOFF_HEADER and the core's cells in $SIGNOFF_NETLIST. Ten runs of 12 periods one after
-the other took 40 minutes at one corner, over the 20 minutes that a bench may take; here each
-run has its own folder and its own single-threaded ngspice.
+One after the other in one ngspice they took 40 minutes at a corner, over a bench's 20 minutes.
 """
 
 import os
