@@ -48,12 +48,12 @@ on the morning of 2026-12-25, on this version, except where a row names another 
 | transfer_time | 40 ns or less | 20.4 to 23.7 ns at -40 C, 21.3 to 24.2 ns at 85 C | slow, 1.08 V, ten mismatch samples each | transfer |
 | transfer_time, Monte Carlo (`make montecarlo`, 2026-12-25) | 40 ns or less | 50 of 50 samples met at -40 C (worst 27.2 ns), 49 of 50 at 85 C (one fine-only transfer, counted unfinished) | slow, 1.08 V, 50 mismatch samples each | transfer |
 | noise | 700 uV rms or less | 472 uV rms (estimate from .noise) | typical, 85 C | noise |
-| supply_current | 100 uA or less | 70.1 uA | typical | supply |
+| supply_current | 100 uA or less | 70.1 uA on the schematic core, averaged from 100 to 1500 ns of the test sine (150 mV, 100 kHz, rising through vcm at 1.35 us). The comparator's second and third stages stay enabled until the fine phase ends, so the current grows with the transfer time. It is higher on the extracted core, with inputs near +/-200 mV and on large steps. | typical | supply |
 | comparator_delay | 3 ns or less | 2.13 ns | slow | comparator |
 | source_headroom | 0.8 V or more | 0.928 to 0.948 V | 1.08 V, -40 C, each process | sources |
 | coarse_overshoot (own) | 0.3 ns or more | 0.35 to 0.47 ns | typical, slow, fast | overshoot |
 | coarse_overshoot_mismatch (own) | 0.3 ns or more | 0.35 to 0.51 ns | slow and fast, -40 and 85 C, two samples each | overshoot |
-| step_late (own) | no late cycle | 0 | typical, slow, fast | step |
+| step_late (own) | no late cycle | 0 on 200 mV steps (vcm - 100 mV to vcm + 100 mV and back) | typical, slow, fast | step |
 | hold_step (own) | 1 mV or less | 1.49 to 2.61 mV, not met | typical, slow, fast | step |
 | hold_step_dc (own) | 1 mV or less | 1.82 to 2.64 mV, not met | typical, slow, fast | dc |
 | powerup (own) | 20 cycles or less | 15 cycles | slow | powerup |
@@ -107,17 +107,18 @@ the supply rails on the main channel between the sources and the comparator. The
 | iref | input | 2 uA bias current, sunk by the IP |
 | phi1, phi2 | input | 10 MHz non-overlapping clocks, 47 ns wide with 3 ns gaps |
 | vout | output | held output; sample it at the end of phi2, since spikes of up to 2.6 mV follow phi2's fall and phi1's fall |
-| late | output | high when the last transfer had not finished at phi2's fall, valid while phi2 is low |
+| late | output | high when the last transfer had not finished at phi2's fall, valid while phi2 is low. A full-scale input step (400 mV) leaves late cycles at nominal phi2 in a healthy part, because the first transfers after it move the output too far for the coarse and fine ramps to finish within phi2. Scratch runs of 2026-12-24 on the schematic core, before the threshold shifts, gave 1 to 9 in a row (design notes, Held-output step at phi2's fall). |
 
 A deck that instantiates the IP (here as xip, with its output on net out and vdd and vcm as
-parameters) needs an initial state for the virtual ground and the output. Without it ngspice finds
-no operating point at slow, whether phi1 starts high or low. Every bench here also gives the fine
-latch, the one latch that phi1 does not clear, a state for the operating point:
+parameters) needs an initial state for the virtual ground and the output, and phi1 must be high at
+t = 0 so that it clears the control's latches. Every bench here also gives the fine latch, the one
+latch that phi1 does not clear, a state for the operating point:
 
     .ic v(xip.vx)={vdd} v(out)={vcm}
     .nodeset v(xip.xcore.xcontrol.ff)=0 v(xip.xcore.xcontrol.ffb)={vdd}
 
 With the extracted core the latch's nets are xip.xcore.xcontrol_ff and xip.xcore.xcontrol_ffb.
+Without these lines, or with them and phi1 low at t = 0, ngspice finds no operating point at slow.
 
 The IP itself powers up from zero supply with no initial state (power-up bench); the lines are
 needed only for a simulation that starts at full supply.
@@ -129,6 +130,9 @@ cbsc_testmode (rtl/cbsc_testmode.sv) screens parts at 1.08 V. It is clocked at p
 high it counts the late cycles in each 64-cycle window and then shifts a frame out on scan_out, a
 start bit of 1 and the 7-bit count with the MSB first, while the next window counts. When test_en
 falls the frame in flight finishes and the partial window is dropped.
+
+A screen must use input steps of 200 mV or less (the step bench's size, which left no late cycle),
+because a full-scale step leaves late cycles in a healthy part (see the late port above).
 
 | Port | Direction | Function |
 |---|---|---|
