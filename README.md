@@ -131,8 +131,8 @@ high it counts the late cycles in each 64-cycle window and then shifts a frame o
 start bit of 1 and the 7-bit count with the MSB first, while the next window counts. When test_en
 falls the frame in flight finishes and the partial window is dropped.
 
-A screen must use input steps of 200 mV or less (the step bench's size, which left no late cycle),
-because a full-scale step leaves late cycles in a healthy part (see the late port above).
+A screen must use input steps of 200 mV or less, the step bench's size, which left no late cycle.
+The late port above gives the reason.
 
 | Port | Direction | Function |
 |---|---|---|
